@@ -38,16 +38,19 @@ def read_sweep(path):
     return data
 
 
-def fit(data, alpha=None):
-    """Pick alpha (whole units) for the flattest VBE + alpha*dVBE, then fit T(mu)."""
+def fit_alpha(data, alpha):
     temp, vbe, dvbe = data[:, 0], data[:, 1], data[:, 2]
-    if alpha is None:
-        spreads = {a: np.ptp(vbe + a * dvbe) for a in ALPHAS}
-        alpha = min(spreads, key=spreads.get)
     mu = alpha * dvbe / (vbe + alpha * dvbe)
     tr_c, tr_a, tr_b = np.polyfit(mu, temp, 2)
     residue = float(np.max(np.abs(temp - np.polyval([tr_c, tr_a, tr_b], mu))))
     return {"alpha": int(alpha), "tr_a": tr_a, "tr_b": tr_b, "tr_c": tr_c}, residue
+
+
+def fit(data, alpha=None):
+    """Fit T(mu); without a given alpha, take the whole number that leaves the least residue."""
+    if alpha is not None:
+        return fit_alpha(data, alpha)
+    return min((fit_alpha(data, a) for a in ALPHAS), key=lambda result: result[1])
 
 
 def write(constants, residue, source, path):
