@@ -1,0 +1,40 @@
+PYTHON ?= python3
+TEMP ?= 27
+
+.PHONY: all rtl demo check test signoff pending transfer clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+demo: rtl
+	$(PYTHON) tools/demo.py --temp $(TEMP)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: rtl test signoff
+
+test: rtl
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(MAKE) ctrl-test
+
+# Run every configuration whole, then show what stays open
+signoff: rtl
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Refit the transfer after a new fe_dc sweep (alpha stays at 7 units of Cd)
+transfer:
+	$(PYTHON) tools/fit_transfer.py design/fe_dc_tt.csv --alpha 7 --source "design/fe_dc_tt.csv (fe_dc bench, tt)"
+
+clean:
+	rm -rf build

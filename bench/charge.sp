@@ -1,0 +1,121 @@
+seatherm charge per cycle against the DC front end
+.include analog/seatherm.spice
+.csparam supply={vdd}
+
+* supply and pins
+Vdd vdd 0 {vdd}
+Vclk clkpulse 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
+Vclkdc clksrc clkpulse 0
+Rclk clksrc clk 500
+Vrst rstsrc 0 pwl(0 0 300n 0 302n {vdd})
+Rrst rstsrc rst_n 1k
+Vstart startsrc 0 pwl(0 0 1.7u 0 1.702u {vdd})
+Rstart startsrc start 1k
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rosr1 low osr1 1k
+Rosr0 low osr0 1k
+Rt5 high t5 1k
+Rt4 low t4 1k
+Rt3 low t3 1k
+Rt2 low t2 1k
+Rt1 low t1 1k
+Rt0 low t0 1k
+
+Xdut vdd 0 clk rst_n start osr1 osr0 t5 t4 t3 t2 t1 t0 done bs
++ c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 seatherm
+
+.control
+let half = supply/2
+
+* DC front end with the clock held in each phase
+alter vclkdc dc = $&supply
+op
+let vbe_high = v(xdut.q1)
+alter vclkdc dc = 0
+op
+let vbe_low = v(xdut.q1)
+let vbe_q8 = v(xdut.q8)
+let dvbe_dc = vbe_high - vbe_low
+destroy all
+if dvbe_dc < 0.02
+  echo "charge: DC dVBE of $&dvbe_dc V is not a working front end"
+  quit 1
+end
+
+save v(xdut.q1) v(xdut.q8) v(xdut.x) v(xdut.p1e) v(xdut.txd) v(xdut.txv) v(xdut.bqv)
+tran 2n 11u
+
+* Cd cycles: Q1 minus X when X is isolated (P1E falls) and when Cd leaves X (TXD falls)
+let worst_d = 0
+let cycles_d = 0
+let m = 1
+while m <= 6
+  let t_on = -1
+  meas tran t_on when v(xdut.txd)=$&half rise=$&m
+  if t_on < 0
+    break
+  end
+  let t_p1e = -1
+  let t_off = -1
+  meas tran t_p1e when v(xdut.p1e)=$&half fall=1 td=$&t_on
+  meas tran t_off when v(xdut.txd)=$&half fall=$&m
+  if t_p1e < 0 or t_off < t_p1e
+    echo "charge: phase edges out of order in Cd cycle $&m"
+    quit 1
+  end
+  meas tran q1_a find v(xdut.q1) at=$&t_p1e
+  meas tran x_a find v(xdut.x) at=$&t_p1e
+  meas tran q1_b find v(xdut.q1) at=$&t_off
+  meas tran x_b find v(xdut.x) at=$&t_off
+  let step = (q1_a - x_a) - (q1_b - x_b)
+  let deviation = abs(step/dvbe_dc - 1)*100
+  echo "cd_cycle $&m sampled_dvbe_mv $&step*1e3 deviation_pct $&deviation"
+  if deviation > worst_d
+    let worst_d = deviation
+  end
+  let cycles_d = cycles_d + 1
+  let m = m + 1
+end
+
+* Cv cycles: Q8 minus X when Cv leaves X, against VSS minus X when X is isolated
+let worst_v = 0
+let cycles_v = 0
+let m = 1
+while m <= 6
+  let t_on = -1
+  meas tran t_on when v(xdut.txv)=$&half rise=$&m
+  if t_on < 0
+    break
+  end
+  let t_p1e = -1
+  let t_off = -1
+  meas tran t_p1e when v(xdut.p1e)=$&half fall=1 td=$&t_on
+  meas tran t_off when v(xdut.txv)=$&half fall=$&m
+  if t_p1e < 0 or t_off < t_p1e
+    echo "charge: phase edges out of order in Cv cycle $&m"
+    quit 1
+  end
+  meas tran x_a find v(xdut.x) at=$&t_p1e
+  meas tran q8_b find v(xdut.q8) at=$&t_off
+  meas tran x_b find v(xdut.x) at=$&t_off
+  let step = (q8_b - x_b) + x_a
+  let deviation = abs(step/vbe_q8 - 1)*100
+  echo "cv_cycle $&m sampled_vbe_mv $&step*1e3 deviation_pct $&deviation"
+  if deviation > worst_v
+    let worst_v = deviation
+  end
+  let cycles_v = cycles_v + 1
+  let m = m + 1
+end
+
+if cycles_d < 1 or cycles_v < 1
+  echo "charge: the run selected Cd $&cycles_d times and Cv $&cycles_v times"
+  quit 1
+end
+let dvbe_mv = dvbe_dc*1e3
+echo "dvbe_dc_mv = $&dvbe_mv"
+echo "cd_charge_error_pct = $&worst_d"
+echo "cv_charge_error_pct = $&worst_v"
+.endc
+.end

@@ -1,0 +1,220 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+requirements and the plan. Each finding below was fixed in the plan. The last two
+columns name the test or run that covers it and whether that test exists in this
+tree. A test marked *pending* stands in ``signoff/pending`` with its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - A mantissa of (12 + m)/12 spans more than an octave, so codes 15 to 16,
+       31 to 32 and 47 to 48 step the reading back by about 0.87 C, and the largest
+       forward step reads 0.59 to 0.64 C.
+     - serious
+     - Mantissa (16 + m)/16, default e = 2, m = 0, largest step ln(17/16).
+     - ``trim`` bench: every adjacent step in code order and ``backward_steps``
+       (project row ``trim_monotonic``, max 0).
+     - yes
+   * - R2
+     - A comparator fired on the rising CLK edge reads the integrator while Cint is
+       about to float, so switch charge slews Y and the count follows the injection.
+     - serious
+     - The comparator fires in phase 1, after the OTA has settled in unity gain,
+       while Y floats against a driven X.
+     - ``conversion`` at -40, 27 and 125 C (rows ``conversion_typical`` and
+       ``conversion_corners``).
+     - yes
+   * - R3
+     - Comparator kickback of 0.5 to 3.7 fC lands in the integrator when evaluation
+       and reset happen in different states of Y.
+     - serious
+     - Evaluation and reset both happen in phase 1 while Y floats, so the reset
+       returns the charge.
+     - ``comparator`` bench: ``y_shift_uv`` across one comparison (project row
+       ``comparator_kickback``, max 30 uV).
+     - yes
+   * - R4
+     - Steering tied to the CLK level swaps before the top plates open. Q1 moves at
+       about 20 mV/ns, so 100 ps of lead takes 2 mV off a 55 mV dVBE (about 6 C).
+     - serious
+     - Steering is driven from the late phases and swaps only inside the gaps.
+     - ``charge`` bench: the Q1 step that Cd samples against the DC dVBE of the
+       same run (project row ``cd_charge_error``, max 0.01 %).
+     - yes
+   * - R5
+     - With both top plates on X through phase 1 the unselected capacitor leaves
+       with about 2 fC; with them at VCM the OTA offset is not cancelled.
+     - serious
+     - Only the capacitor selected for the coming phase 2 meets X, in both phases.
+     - A run with the input pair unbalanced by 2 mV (a patch on a copy) must move a
+       1024-cycle count by at most 1.
+     - pending
+   * - R6
+     - A VCM that tracks VGS falls to 0.23 to 0.30 V at 125 C, where the folded
+       cascode has -3.6 to +19 dB of gain at Y = VCM - 0.2 V.
+     - serious
+     - VCM near 0.55 V within +-50 mV; at least 60 dB over VCM +- 0.2 V.
+     - ``loop`` bench: DC gain at Y = VCM +- 0.2 V (project row ``ota_dc_gain``,
+       min 60 dB, at -40 and 125 C at every corner).
+     - yes
+   * - R7
+     - A core without a start-up branch starts alone at tt, but stays at 7 pA at
+       ss_cold with 2.6 pF on its PMOS gate line, and a relative settling measure
+       on the dead core passes.
+     - serious
+     - Absolute current window, real gate loads, 1 us and 1 ms ramps and a zero
+       state, injector off afterwards, PMOS injector.
+     - ``startup`` bench (row ``bias_startup``) and the planted fault
+       ``tests/faults/open_startup.patch``, which must fail at ss_cold.
+     - yes
+   * - R8
+     - A p+ diffusion on X or Y leaks 56 to 81 pA/um at 125 C, about 0.5 C per um,
+       and PMOS steering switches leak into Q1.
+     - moderate
+     - NMOS switches on X and Y, a leakage line in the error budget.
+     - ``conversion`` at ff_hot and 125 C (row ``conversion_corners``); the model
+       run is pending.
+     - partly
+   * - R9
+     - The error budget left out half a trim step and the random terms of the bank
+       ratio and the capacitor ratio.
+     - moderate
+     - Budget corrected; the datasheet gives a 3 sigma figure from mismatch runs fed
+       to the model.
+     - Model error with mismatch-sampled block parameters.
+     - pending
+   * - R10
+     - Chains of delay cells made one cycle cost 28 s of CPU.
+     - moderate
+     - Gaps from one slow node each.
+     - CPU time of a 16-cycle and a 128-cycle conversion at ss_cold, recorded in
+       the README.
+     - yes
+   * - R11
+     - The controller draws no current in d_cosim, so the power row misses it.
+     - moderate
+     - The controller's share comes from OpenSTA's power report on its netlist.
+     - ``conversion`` prints the transistor power; the controller share is pending.
+     - partly
+   * - R12
+     - The transfer constants did not follow from the kit: a straight line leaves
+       1 to 1.4 C.
+     - moderate
+     - alpha from the simulated curves, a mu squared term.
+     - ``tools/fit_transfer.py`` on the ``fe_dc`` sweep, and the ``conversion``
+       reading at three temperatures.
+     - yes
+   * - R13
+     - With only capacitive feedback the phase-2 loop has no DC point and sits at
+       a rail.
+     - moderate
+     - Bias through the phase-1 path, break the loop only for AC, report all three
+       configurations.
+     - ``loop`` bench (row ``integrator_phase_margin``) with the output operating
+       point beside each margin.
+     - yes
+   * - R14
+     - One integrated but uncounted cycle costs up to 7 C at -40 C; a NAND latch
+       without reset sits at its metastable point.
+     - moderate
+     - Release the integrator before phase 1 of cycle 1, count d1 to dN, reset the
+       latch from t = 0, latch OSR at START.
+     - ``conversion`` checks that the Cv-selected cycles equal COUNT (project row
+       ``count_match``); ``tests/ctrl`` runs the controller's mode changes in
+       Icarus. The bench around the model (row ``logic_bench``) is pending.
+     - partly
+   * - R15
+     - An 8/6 um pfet moves its current by 0.27 to 0.31 % over the 55 mV between
+       the I1 and I8 drains.
+     - moderate
+     - I8 switches eight times the I1 switches; the model takes the error from
+       block runs.
+     - ``dvbe`` at every corner; ``model_error`` is pending.
+     - partly
+   * - R16
+     - A plain beta multiplier moves by 3.3 % over the supply range, 0.22 C of the
+       0.3 C limit.
+     - moderate
+     - Bias and bank together move Iu by at most 1.5 %.
+     - ``supply`` bench at every corner (row ``supply_sensitivity``).
+     - yes
+   * - R17
+     - An off NMOS injector leaks 2.6 % of the core current at ff_hot.
+     - minor
+     - The injector is PMOS.
+     - ``startup`` prints the injector current after start-up.
+     - yes
+   * - R18
+     - The unselected capacitor and the comparator disturb VCM every half cycle.
+     - minor
+     - VCM settles within 5 uV in each phase; Cv's bottom plate moves only when Cv
+       is selected.
+     - ``vcm`` bench: ``vcmp_settle_uv``.
+     - yes
+   * - R19
+     - The bank's gate line needs tens of us after a TRIM change at the lowest code.
+     - minor
+     - The datasheet states the wait.
+     - Datasheet.
+     - pending
+   * - R20
+     - The sg13_lv wrappers compute junction areas themselves when ``as`` is 0;
+       ``vlnggen`` names its library after a ``.v`` source.
+     - minor
+     - Both are followed in the netlists and in ``rtl/rtl.mk``.
+     - The ``rtl`` build.
+     - yes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - S1
+     - No run measures the charge that the switches add per cycle, so a few tenths
+       of a fC that changes with temperature can move the trimmed reading by
+       several C while every 128-cycle row still passes.
+     - serious
+     - A short transistor run of front end and integrator that gives the charge
+       per cycle for d = 0 and d = 1 at several Y levels and temperatures, fed to
+       the model.
+     - Charge-per-cycle runs for the model.
+     - pending
+   * - S2
+     - Only the default trim code is run over temperature, so a bank that leaves
+       saturation at the top code at ss_cold would go unseen.
+     - moderate
+     - dVBE at the lowest and highest codes against the default code at -40 and
+       125 C in every corner; the model takes VBE and dVBE at the trimmed code.
+     - ``dvbe_codes`` bench (project row ``trim_code_dvbe``).
+     - yes
+   * - S3
+     - START could be read as a level, so a host that holds START until DONE would
+       restart forever, and a pulse between CLK edges is lost unseen.
+     - moderate
+     - START and OSR are sampled on falling CLK edges; only a change from low to
+       high starts or restarts; START must be held across one falling edge.
+     - ``tests/ctrl``: held START, a START pulse during a conversion and a pulse
+       too short to be seen.
+     - yes

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Run one 128-cycle transistor-level conversion and print COUNT and the reading."""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from transfer import TransferError, load, reading_of_count  # noqa: E402
+
+CYCLES = 128
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def temperature(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"temperature {text!r} is not a number") from None
+    if not math.isfinite(value) or not -40 <= value <= 125:
+        raise argparse.ArgumentTypeError(f"temperature {text} C is outside -40 to 125 C")
+    return value
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--temp", type=temperature, default=27.0, help="die temperature in C")
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss_cold", "ff_hot"])
+    args = parser.parse_args(argv)
+
+    for tool in ("signoff", "ngspice"):
+        if shutil.which(tool) is None:
+            print(f"demo: {tool} is not on PATH; the demo needs it", file=sys.stderr)
+            return 2
+    library = ROOT / "build" / "rtl" / "seatherm_ctrl.so"
+    if not library.is_file():
+        print(f"demo: {library.relative_to(ROOT)} is missing; run 'make rtl' first", file=sys.stderr)
+        return 2
+    try:
+        constants = load()
+    except TransferError as error:
+        print(f"demo: {error}", file=sys.stderr)
+        return 2
+
+    print(f"demo: converting at {args.temp:g} C, corner {args.corner} (a few minutes)", flush=True)
+    command = ["signoff", "sim", "signoff/seatherm.toml", "conversion",
+               "--corner", args.corner, "--at", f"temp={args.temp:g}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout + result.stderr)
+        print("demo: the conversion run failed", file=sys.stderr)
+        return 1
+    runs = sorted((ROOT / "build" / "signoff").glob("*/spec/conversion/*/run.log"),
+                  key=lambda path: path.stat().st_mtime)
+    if not runs:
+        print("demo: no run log was written", file=sys.stderr)
+        return 1
+    found = figures(runs[-1].read_text(errors="replace"))
+    if "count" not in found:
+        print(f"demo: {runs[-1]} holds no count", file=sys.stderr)
+        return 1
+    count = int(found["count"])
+    print(f"COUNT = {count} of {CYCLES} cycles")
+    print(f"reading = {reading_of_count(count, CYCLES, constants):.2f} C "
+          f"(die at {args.temp:g} C, schematic, transistor level)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
