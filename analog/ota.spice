@@ -1,0 +1,54 @@
+* Folded cascode OTA
+.subckt ota VDD VSS IOTA INP INN OUT
+
+* Bias mirror
+XMB0 IOTA IOTA VSS VSS sg13_lv_nmos w=2u l=8u          $ narrow and long so VGS stays above 0.2 V at 125 C
+XMB1 PB IOTA VSS VSS sg13_lv_nmos w=2u l=8u            $ 1 uA, unit copy of XMB0
+XMB2 PC IOTA VSS VSS sg13_lv_nmos w=2u l=8u            $ 1 uA, unit copy of XMB0
+
+* PMOS source gate
+XMP0 PB PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4        $ four 0.25 uA fingers, weak inversion
+
+* PMOS cascode gate
+XRPC VDD PX VSS rppd w=0.5u l=288u b=0                 $ 150 kohm, source headroom near 6 UT
+XMPC PC PC PX VDD sg13_lv_pmos w=8u l=1u ng=2          $ replica of the PMOS cascodes
+
+* NMOS cascode gate
+XMP1 NC PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4        $ 1 uA, copy of XMP0
+XMNC NC NC NX VSS sg13_lv_nmos w=8u l=2u ng=2          $ replica of the NMOS cascodes
+XRNC NX VSS VSS rppd w=0.5u l=238u b=0                 $ 124 kohm, sink headroom near 5 UT
+
+* Tail
+XM0A T IOTA VSS VSS sg13_lv_nmos w=2u l=8u             $ eight units give 8 uA
+XM0B T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+XM0C T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+XM0D T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+XM0E T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+XM0F T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+XM0G T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+XM0H T IOTA VSS VSS sg13_lv_nmos w=2u l=8u
+
+* Input pair
+XM1 F1 INP T VSS sg13_lv_nmos w=8u l=2u ng=2           $ 4 uA, sized for gm with a small load on X
+XM2 F2 INN T VSS sg13_lv_nmos w=8u l=2u ng=2           $ matched to XM1
+
+* Folding sources
+XM3 F1 PB VDD VDD sg13_lv_pmos w=72u l=2u ng=18        $ eighteen fingers of XMP0, 4.5 uA
+XM4 F2 PB VDD VDD sg13_lv_pmos w=72u l=2u ng=18        $ matched to XM3
+
+* PMOS cascodes
+XM5 A1 PC F1 VDD sg13_lv_pmos w=6u l=1u ng=2           $ 0.75 uA at the density of XMPC
+XM6 OUT PC F2 VDD sg13_lv_pmos w=6u l=1u ng=2          $ matched to XM5
+
+* NMOS cascodes
+XM7 A1 NC B1 VSS sg13_lv_nmos w=6u l=2u ng=2           $ 0.75 uA at the density of XMNC, small for a high pole
+XM8 OUT NC B2 VSS sg13_lv_nmos w=6u l=2u ng=2          $ matched to XM7
+
+* Output mirror
+XM9 B1 A1 VSS VSS sg13_lv_nmos w=6u l=2u ng=2          $ weak inversion for the low output swing, small gate for a high mirror pole
+XM10 B2 A1 VSS VSS sg13_lv_nmos w=6u l=2u ng=2         $ matched to XM9
+
+* Compensation
+XCC OUT VSS cap_cmim w=28.3u l=28.3u                   $ 1.2 pF sets the unity-gain frequency near 10 MHz
+
+.ends ota
