@@ -1,0 +1,47 @@
+* Switched-capacitor integrator
+.subckt sc_int VSS X Y OUT VCM VCMP Q1 Q8 P1E P2 TXD TVD TXV TVV BVS BQV RSTI
+
+* Integrating capacitor, six units
+XCI1 X Y cap_cmim w=4.47u l=4.47u           $ 30 fF unit, top plate on the summing node
+XCI2 X Y cap_cmim w=4.47u l=4.47u
+XCI3 X Y cap_cmim w=4.47u l=4.47u
+XCI4 X Y cap_cmim w=4.47u l=4.47u
+XCI5 X Y cap_cmim w=4.47u l=4.47u
+XCI6 X Y cap_cmim w=4.47u l=4.47u
+
+* Delta VBE capacitor, seven units
+XCD1 TD Q1 cap_cmim w=4.47u l=4.47u          $ 30 fF unit, bottom plate on Q1
+XCD2 TD Q1 cap_cmim w=4.47u l=4.47u
+XCD3 TD Q1 cap_cmim w=4.47u l=4.47u
+XCD4 TD Q1 cap_cmim w=4.47u l=4.47u
+XCD5 TD Q1 cap_cmim w=4.47u l=4.47u
+XCD6 TD Q1 cap_cmim w=4.47u l=4.47u
+XCD7 TD Q1 cap_cmim w=4.47u l=4.47u
+
+* VBE capacitor, one unit
+XCV1 TV BV cap_cmim w=4.47u l=4.47u          $ 30 fF unit
+
+* Feedback switches
+XSP1 OUT P1E X VSS sg13_lv_nmos w=0.3u l=0.13u     $ unity gain in phase 1, narrow for little injection on X
+XSP2 OUT P2 Y VSS sg13_lv_nmos w=1u l=0.13u        $ wider, Y reaches VCM + 0.2 V where the gate drive is weakest
+XSRS X RSTI Y VSS sg13_lv_nmos w=0.3u l=0.13u      $ reset only, speed not critical
+
+* Top plate switches
+XSXD TD TXD X VSS sg13_lv_nmos w=0.3u l=0.13u      $ settles 0.2 pF within a few ns with little injection
+XSVD TD TVD VCMP VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XSXD
+XSXV TV TXV X VSS sg13_lv_nmos w=0.15u l=0.13u     $ minimum size for the 30 fF unit
+XSVV TV TVV VCMP VSS sg13_lv_nmos w=0.15u l=0.13u  $ matched to XSXV
+
+* Bottom plate switches
+XSBS BV BVS VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ 30 fF to VSS
+XSBQ BV BQV Q8 VSS sg13_lv_nmos w=0.5u l=0.13u     $ wider, Q8 near 0.66 V leaves little gate drive
+
+* Wire loads
+XWX X VSS cparasitic c=4f                    $ summing node routing
+XWY Y VSS cparasitic c=4f                    $ integrator output to the comparator
+XWO OUT VSS cparasitic c=3f                  $ OTA output
+XWD TD VSS cparasitic c=3f                   $ top plate of the delta VBE capacitor
+XWV TV VSS cparasitic c=2f                   $ top plate of the VBE capacitor
+XWB BV VSS cparasitic c=2f                   $ bottom plate of the VBE capacitor
+
+.ends sc_int
