@@ -98,7 +98,7 @@ echo "y_lo_offset_v = $&ylo"
 echo "y_hi_offset_v = $&yhi"
 
 * Inject voltage, then current, for the return ratio
-ac dec 40 1m 1g
+ac dec 40 1u 1g
 alter vi1 acmag = 0
 alter ii1 acmag = 1
 alter vi2 acmag = 0
@@ -109,7 +109,7 @@ alter vi4 acmag = 0
 alter ii4 acmag = 1
 alter vi5 acmag = 0
 alter ii5 acmag = 1
-ac dec 40 1m 1g
+ac dec 40 1u 1g
 
 * Combine both runs into the loop gain of each copy
 let d1 = 2*(ac1.i(vi1)*v(inn1) - ac1.v(inn1)*i(vi1)) + ac1.v(inn1) + i(vi1)
@@ -145,8 +145,8 @@ end
 meas ac loop_phase_p1_deg find p1 at=$&ugf_p1_hz
 meas ac loop_phase_p2d_deg find p2 at=$&ugf_p2d_hz
 meas ac loop_phase_p2v_deg find p3 at=$&ugf_p2v_hz
-meas ac gain_lo_db find g4 at=1m
-meas ac gain_hi_db find g5 at=1m
+meas ac gain_lo_db find g4 at=1u
+meas ac gain_hi_db find g5 at=1u
 
 * Report the margins
 * Fold the unwrapped phase into one turn
