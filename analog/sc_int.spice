@@ -23,14 +23,14 @@ XCV1 TV BV cap_cmim w=4.47u l=4.47u          $ 30 fF unit
 
 * Feedback switches
 XSP1 OUT P1E X VSS sg13_lv_nmos w=0.3u l=0.13u     $ unity gain in phase 1, narrow for little injection on X
-XSP2 OUT P2 Y VSS sg13_lv_nmos w=1u l=0.13u        $ wider, Y reaches VCM + 0.2 V where the gate drive is weakest
+XSP2 OUT P2 Y VSS sg13_lv_nmos w=0.6u l=0.13u      $ its injection on Y offsets that of XSP1 and the top plate switch on X
 XSRS X RSTI Y VSS sg13_lv_nmos w=0.3u l=0.13u      $ reset only, speed not critical
 
 * Top plate switches
 XSXD TD TXD X VSS sg13_lv_nmos w=0.3u l=0.13u      $ settles 0.2 pF within a few ns with little injection
 XSVD TD TVD VCMP VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XSXD
-XSXV TV TXV X VSS sg13_lv_nmos w=0.15u l=0.13u     $ minimum size for the 30 fF unit
-XSVV TV TVV VCMP VSS sg13_lv_nmos w=0.15u l=0.13u  $ matched to XSXV
+XSXV TV TXV X VSS sg13_lv_nmos w=0.3u l=0.13u      $ matched to XSXD so both selections inject alike
+XSVV TV TVV VCMP VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XSXV
 
 * Bottom plate switches
 XSBS BV BVS VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ 30 fF to VSS
