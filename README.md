@@ -1,0 +1,99 @@
+# seatherm
+
+seatherm is a bipolar temperature sensor macro on IHP SG13G2 for automotive and
+industrial chips. It turns the die temperature from -40 to 125 C into a count, with a
+target accuracy of 2.5 C after a one-point trim at 30 C, from a 1.14 to 1.26 V supply
+and a 1 MHz clock. Every analog block is a hand-written SPICE subcircuit on the kit's
+sg13_lv devices, npn13G2 bipolars, rppd resistors and cap_cmim capacitors, and the
+controller is synthesisable SystemVerilog that runs inside ngspice through d_cosim.
+
+## How it works
+
+A first-order incremental charge-balancing converter integrates either alpha times
+dVBE or minus VBE in each 1 us cycle, depending on the previous decision. The fraction
+of ones is
+
+    mu = alpha*dVBE / (VBE + alpha*dVBE)
+
+and the reading is T = A*mu + B + C*mu^2. The constants live in
+`design/transfer.spice`, fitted by `tools/fit_transfer.py` on the `fe_dc` sweep of
+the front end (`make transfer`). A conversion of N cycles that returns COUNT reads
+mu = (COUNT - 0.5)/(N - 1), the centre of the interval that a count started from a
+zero state can stand for.
+
+dVBE comes from one bipolar unit at two currents, so the kit's area draw on each
+npn13G2 cancels. The front end has a 3x3 PMOS bank and a 3x3 npn13G2 array with the
+same common-centroid pattern: the centre unit makes I1 and Q1, the eight ring units
+make I8 and Q8, and each array sits in a ring of dummies. Steering swaps the two
+currents every half cycle, so Q1 gives dVBE and Q8 gives VBE at one centroid.
+
+```
+            TRIM[5:0]
+               |
+  bias --IFE--> fe_trim --VBANK--> fe_core bank --I1,I8--> fe_steer --> Q1, Q8 (npn array)
+   |                                                                     |
+   +--IOTA--> ota <--X-- sc_int (Cd on Q1, Cv to Q8, Cint) --Y--> comparator --D--+
+   +--IVCM--> vcm --VCM, VCMP-->                                                   |
+                                                                                   v
+  CLK --> clkgen (phases, strobe, steering, path gating) <--RUN-- seatherm_ctrl <--+
+                                                                   |
+                                                       COUNT[14:0], DONE, BS
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| bias | `analog/bias.spice` | beta multiplier with an rppd resistor, PMOS start-up injector |
+| fe_trim | `analog/fe_trim.spice` | floating-point trim DAC, Iu proportional to 2^e*(16 + m)/16 |
+| fe_core | `analog/fe_core.spice` | 3x3 PMOS bank and 3x3 npn13G2 array in dummy rings |
+| fe_steer | `analog/fe_steer.spice` | make-before-break steering switches |
+| vcm | `analog/vcm.spice` | common-mode reference near 0.55 V |
+| ota | `analog/ota.spice` | single-ended folded cascode, NMOS inputs |
+| sc_int | `analog/sc_int.spice` | Cd = 7 Cu, Cv = Cu, Cint on cap_cmim units, NMOS switches |
+| comparator | `analog/comparator.spice` | StrongARM latch and SR latch |
+| clkgen | `analog/clkgen.spice` | phases, strobe, steering and path gating from kit cells |
+| seatherm_ctrl | `rtl/seatherm_ctrl.sv` | sequencing and counting |
+| seatherm | `analog/seatherm.spice` | the top, which the benches include |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| CLK | input | 1 MHz conversion clock |
+| RST_N | input | asynchronous reset, active low |
+| START | input | sampled on falling CLK edges; a change from low to high starts or restarts a conversion and clears DONE, so START must be held high across at least one falling edge |
+| OSR[1:0] | input | 128, 1024, 4096 or 16384 cycles, sampled with START |
+| TRIM[5:0] | input | exponent TRIM[5:4], mantissa TRIM[3:0], default 100000 |
+| COUNT[14:0] | output | number of ones in the bitstream |
+| DONE | output | COUNT valid until the next START |
+| BS | output | bitstream, for test |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of this machine kind: ngspice 45 with d_cosim, Verilator,
+Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command, which is installed on the machine and
+is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff`
+is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the controller and runs one 128-cycle transistor-level conversion at 27 C (`make demo TEMP=-40` for another temperature), then prints COUNT and the reading |
+| `make check` | what CI runs: the unit tests, the controller test in Icarus, and `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make rtl` | builds the controller into `build/rtl/seatherm_ctrl.so` with `ngspice vlnggen` |
+| `make transfer` | refits `design/transfer.spice` from `design/fe_dc_tt.csv` |
+| `signoff sim signoff/seatherm.toml BENCH --corner tt` | runs one bench at one corner while you work |
+
+`.ci/run` installs what it needs from Debian's packages, checks the tools that come
+with the machine, and calls `make check`.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's reviews, with the test that covers each.
+- `doc/design_notes.rst`: failures met during the design, with cause and fix.
+- `signoff/pending`: every figure not yet met and every part not yet built, with its reason.
