@@ -9,7 +9,9 @@ vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 rclk clksrc clk 2k
 vrun runsrc 0 pwl(0 0 1.005u 0 1.007u {vdd} 4.005u {vdd} 4.007u 0)
 rrun runsrc run 2k
-vd dsrc 0 pwl(0 0 1.52u 0 1.522u {vdd} 2.52u {vdd} 2.522u 0 3.52u 0 3.522u {vdd} 4.52u {vdd} 4.522u 0)
+* D changes 30 ns into phase 1, after the steering swap at every corner and before
+* the selected plate leaves VCMP, as a decision would.
+vd dsrc 0 pwl(0 0 1.53u 0 1.532u {vdd} 2.53u {vdd} 2.532u 0 3.53u 0 3.532u {vdd} 4.53u {vdd} 4.532u 0)
 rd dsrc d 2k
 
 xdut vddc 0 clk run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
