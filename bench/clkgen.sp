@@ -46,7 +46,7 @@ xlrstl rstl 0 nload
 
 .control
 save vdd clk p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti xdut.p2e xdut.p1n vddc#branch
-tran 1n 4.8u
+tran 10n 4.8u
 let vh = 0.5*v(vdd)[0]
 let von = 0.25*v(vdd)[0]
 let voff = 0.75*v(vdd)[0]

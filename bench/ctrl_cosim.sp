@@ -6,13 +6,14 @@ seatherm controller through d_cosim
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 vrstn rstn 0 pwl(0 0 0.3u 0 0.302u {vdd})
-vstart start 0 pwl(0 0 2.6u 0 2.602u {vdd})
+vstart start 0 pwl(0 0 2.6u 0 2.602u {vdd} 5.6u {vdd} 5.602u 0)
 vosr1 osr1 0 0
 vosr0 osr0 0 0
 
-* D changes in phase 1 and is high at every third falling edge from 4 us on,
-* so the edges counted at 4 us to 131 us hold 43 ones.
-vd d 0 pulse(0 {vdd} 3.7u 2n 2n 1u 3u)
+* D changes in phase 1 and is high at every third falling edge from 3 us on.
+* The edges counted at 4 us to 131 us hold 42 ones. The ones at 3 us (the START
+* edge) and 132 us (after the last counted cycle) must not be counted.
+vd d 0 pulse(0 {vdd} 2.7u 2n 2n 1u 3u)
 
 * Bridges in with stated delays
 ain [d osr1 osr0 start rstn clk] [dd dosr1 dosr0 dstart drstn dclk] bridge_in
@@ -49,7 +50,7 @@ foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
   let count = count + weight*(v($bit)[last] gt 0.5)
   let weight = 2*weight
 end
-let expect = 43
+let expect = 42
 let ok = (count eq expect) and (v(done)[last] gt 0.5) and (v(run)[last] lt 0.5) and (run_mid gt 0.5) and (abs(done_us - 131) lt 0.1)
 print count expect done_us ok
 quit
