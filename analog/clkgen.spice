@@ -7,17 +7,17 @@ xbufclk ck0 CLK VDD VSS sg13g2_buf_2 $ x2 drive, fans out to five gates and the 
 
 * Phase delay stages, one slow RC node each
 xdrv1 ck0b ck0 VDD VSS sg13g2_inv_1 $ unit drive, R dominates the delay
-xrgap1 ck0b slow1 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 3 ns gap with 37 fF
+xrgap1 ck0b slow1 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xcgap1 slow1 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xrst1 ck1 slow1 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
 
 xdrv2 ck1b ck1 VDD VSS sg13g2_inv_1 $ unit drive, R dominates the delay
-xrgap2 ck1b slow2 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 3 ns gap with 37 fF
+xrgap2 ck1b slow2 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xcgap2 slow2 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xrst2 ck2 slow2 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
 
 xdrv3 ck2b ck2 VDD VSS sg13g2_inv_1 $ unit drive, also the inverted steering clock
-xrgap3 ck2b slow3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 3 ns gap with 37 fF
+xrgap3 ck2b slow3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xcgap3 slow3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xrst3 ck3 slow3 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
 
@@ -41,17 +41,17 @@ xrstl RSTL en VDD VSS sg13g2_inv_1 $ unit drive into the SR latch reset
 
 * Strobe and sampling stages
 xdrvs1 s0b ck3 VDD VSS sg13g2_inv_1 $ unit drive, R dominates the delay
-xrstb s0b slows1 VSS rhigh w=0.5u l=16.6u b=7 $ about 400 kohm, 35 ns for the OTA to settle
+xrstb s0b slows1 VSS rhigh w=0.5u l=16.6u b=7 $ about 400 kohm, 40 ns for the OTA to settle
 xcstb slows1 VSS cap_cmim w=7u l=7u $ 74 fF with the resistor above
 xrsts1 s1 slows1 slows1 slows1 slows1 VDD VSS sg13g2_nor4_1 $ four-high PMOS stack cuts the crowbar current of the slow edge
 
 xdrvs2 s1b s1 VDD VSS sg13g2_inv_1 $ unit drive, also the inverted strobe start
-xrdec s1b slows2 VSS rhigh w=0.5u l=15u b=1 $ about 90 kohm, 8 ns for the comparator to decide
+xrdec s1b slows2 VSS rhigh w=0.5u l=15u b=1 $ about 90 kohm, 9 ns for the comparator to decide
 xcdec slows2 VSS cap_cmim w=7u l=7u $ 74 fF with the resistor above
 xrsts2 s2 slows2 slows2 slows2 slows2 VDD VSS sg13g2_nor4_1 $ four-high PMOS stack cuts the crowbar current of the slow edge
 
 xdrvs3 s2b s2 VDD VSS sg13g2_inv_1 $ unit drive, also the end of the park window
-xrjoin s2b slows3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 3 ns gap with 37 fF
+xrjoin s2b slows3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xcjoin slows3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xrsts3 s3 slows3 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
 
