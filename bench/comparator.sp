@@ -53,19 +53,19 @@ xl11 l11 dkl vdd 0 sg13g2_inv_1
 xl12 l12 dkl vdd 0 sg13g2_inv_1
 
 .control
-save vdd stb d dk dkl y xres.outp xres.outn vddc#branch
+save vdd stb d dk dkl y vddc#branch
 tran 0.5n 1.3u
 let vh = 0.5*v(vdd)[0]
 
-* Resolution time: STB to D for +1 mV, STB to the winning latch node for -1 mV
+* Resolution time from STB to D, D rising for +1 mV and falling for -1 mV
 meas tran t_stb1 when v(stb)=$&vh rise=1
 meas tran t_d1 when v(d)=$&vh rise=1
 meas tran t_stb2 when v(stb)=$&vh rise=2
-meas tran t_out2 when v(xres.outn)=$&vh rise=1 td=0.9u
+meas tran t_d2 when v(d)=$&vh fall=1 td=0.9u
 meas tran d_first find v(d) at=0.7u
 meas tran d_second find v(d) at=1.2u
 let resolve_up_ns = 1e9*(t_d1 - t_stb1)
-let resolve_down_ns = 1e9*(t_out2 - t_stb2)
+let resolve_down_ns = 1e9*(t_d2 - t_stb2)
 let resolve_ns = resolve_up_ns
 if resolve_down_ns gt resolve_ns
   let resolve_ns = resolve_down_ns
@@ -82,9 +82,10 @@ let y_kick_mv = 1e3*(y_peak - y_before)
 meas tran dkl_first find v(dkl) at=0.7u
 let d_float_ok = (dk_first gt vh) and (dkl_first lt vh)
 
-* Average current over one cycle with one comparison
+* Average current at one comparison per microsecond, from a half-microsecond window
+* that holds one comparison
 meas tran i_avg avg vddc#branch from=0.3u to=0.8u
-let cmp_ua = -1e6*i_avg*0.5u/1u
+let cmp_ua = -1e6*i_avg*0.5
 
 print resolve_up_ns resolve_down_ns resolve_ns d_ok y_shift_uv y_kick_mv d_float_ok cmp_ua
 quit
