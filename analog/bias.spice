@@ -36,6 +36,6 @@ xms2 start p sd1 VSS sg13_lv_nmos w=0.15u l=10u $ weak stack, 40 um in all
 xms3 sd1 p sd2 VSS sg13_lv_nmos w=0.15u l=10u $ weak stack
 xms4 sd2 p sd3 VSS sg13_lv_nmos w=0.15u l=10u $ weak stack
 xms5 sd3 p VSS VSS sg13_lv_nmos w=0.15u l=10u $ weak stack
-xms6 n1 start VDD VDD sg13_lv_pmos w=0.5u l=2u $ injector, some uA when start is low
+xms6 nc start VDD VDD sg13_lv_pmos w=0.5u l=2u $ injector into the cascode gate line, some uA when start is low
 
 .ends

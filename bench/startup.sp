@@ -44,11 +44,12 @@ xcore3 vdd3 0 vbank3 i1_3 i8_3 q1_3 q8_3 fe_core
 xsteer3 vdd3 i1_3 i8_3 q1_3 q8_3 0 vdd3 fe_steer
 
 * zero-current state for case 3
-.ic v(xbias3.p)={vdd} v(xbias3.start)={vdd} v(vbank3)={vdd} v(vdd3)={vdd}
+* Hold the state through .ic without uic, because the kit models drop uic node values at the first step.
+.ic v(xbias3.p)={vdd} v(xbias3.start)={vdd} v(xbias3.n1)=0 v(xbias3.nc)=0 v(ife3)=0 v(vbank3)={vdd}
 
 * replica of the case-1 injector, biased from its gate and drain nets
 ereplicag replica_gate 0 xbias1.start 0 1
-ereplicad replica_drain 0 xbias1.n1 0 1
+ereplicad replica_drain 0 xbias1.nc 0 1
 vreplica replica_drain_sense replica_drain 0
 xreplica replica_drain_sense replica_gate vdd1 vdd1 sg13_lv_pmos w=0.5u l=2u
 
@@ -56,7 +57,7 @@ xreplica replica_drain_sense replica_gate vdd1 vdd1 sg13_lv_pmos w=0.5u l=2u
 
 .control
 save i(vife1) i(vife2) i(vife3) i(vreplica)
-tran 100n 1.1m uic
+tran 100n 1.1m
 
 * Take the last time outside the 0.5 to 2 uA window; a case that ends outside it reads 1e6 us.
 let ramp_end = vector(3)
