@@ -20,9 +20,9 @@ Xclkin clkbuf CLK VDD VSS sg13g2_buf_2
 Xclk VDD VSS clkbuf run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
 
 * wires between blocks
-Cwq1 q1 VSS cparasitic c=8f
-Cwq8 q8 VSS cparasitic c=8f
-Cwbank vbank VSS cparasitic c=10f
+XWQ1 q1 VSS cparasitic c=8f
+XWQ8 q8 VSS cparasitic c=8f
+XWBANK vbank VSS cparasitic c=10f
 
 * controller pins into the d_cosim model
 Xdout dbuf d VDD VSS sg13g2_buf_1

@@ -1,4 +1,4 @@
-seatherm charge per cycle against the DC front end
+seatherm sampled front end against its DC values
 .include analog/seatherm.spice
 .csparam supply={vdd}
 
@@ -31,23 +31,27 @@ let half = supply/2
 * DC front end with the clock held in each phase
 alter vclkdc dc = $&supply
 op
-let vbe_high = v(xdut.q1)
+set vbe_high = $&v(xdut.q1)
 alter vclkdc dc = 0
 op
-let vbe_low = v(xdut.q1)
-let vbe_q8 = v(xdut.q8)
-let dvbe_dc = vbe_high - vbe_low
+set vbe_low = $&v(xdut.q1)
+set vbe_q8_dc = $&v(xdut.q8)
 destroy all
+let dvbe_dc = $vbe_high - $vbe_low
+let vbe_q8 = $vbe_q8_dc
 if dvbe_dc < 0.02
   echo "charge: DC dVBE of $&dvbe_dc V is not a working front end"
   quit 1
 end
 
-save v(xdut.q1) v(xdut.q8) v(xdut.x) v(xdut.p1e) v(xdut.txd) v(xdut.txv) v(xdut.bqv)
-tran 2n 11u
+save v(xdut.q1) v(xdut.q8) v(xdut.p1e) v(xdut.txd) v(xdut.txv) v(xdut.st1n) v(xdut.st2n)
+tran 20n 11u 0 20n
 
-* Cd cycles: Q1 minus X when X is isolated (P1E falls) and when Cd leaves X (TXD falls)
+* Q1 where each isolating gate starts to fall: P1E ends phase 1, TXD ends phase 2
+let start = 0.9*supply
+let done = 0.1*supply
 let worst_d = 0
+let margin = 1
 let cycles_d = 0
 let m = 1
 while m <= 6
@@ -56,21 +60,38 @@ while m <= 6
   if t_on < 0
     break
   end
-  let t_p1e = -1
-  let t_off = -1
-  meas tran t_p1e when v(xdut.p1e)=$&half fall=1 td=$&t_on
-  meas tran t_off when v(xdut.txd)=$&half fall=$&m
-  if t_p1e < 0 or t_off < t_p1e
+  let t_a = -1
+  let t_a_off = -1
+  let t_b = -1
+  let t_b_off = -1
+  meas tran t_a when v(xdut.p1e)=$&start fall=1 td=$&t_on
+  meas tran t_a_off when v(xdut.p1e)=$&done fall=1 td=$&t_on
+  meas tran t_b when v(xdut.txd)=$&start fall=1 td=$&t_on
+  meas tran t_b_off when v(xdut.txd)=$&done fall=1 td=$&t_on
+  if t_a < 0 or t_b < t_a_off
     echo "charge: phase edges out of order in Cd cycle $&m"
     quit 1
   end
-  meas tran q1_a find v(xdut.q1) at=$&t_p1e
-  meas tran x_a find v(xdut.x) at=$&t_p1e
-  meas tran q1_b find v(xdut.q1) at=$&t_off
-  meas tran x_b find v(xdut.x) at=$&t_off
-  let step = (q1_a - x_a) - (q1_b - x_b)
+  meas tran q1_a find v(xdut.q1) at=$&t_a
+  meas tran q1_b find v(xdut.q1) at=$&t_b
+
+  * steering may move only once the isolating switch is off
+  let t_steer_a = -1
+  let t_steer_b = -1
+  meas tran t_steer_a when v(xdut.st2n)=$&start fall=1 td=$&t_a
+  meas tran t_steer_b when v(xdut.st1n)=$&start fall=1 td=$&t_b
+  if t_steer_a < 0 or t_steer_b < 0
+    echo "charge: no steering edge after Cd cycle $&m"
+    quit 1
+  end
+  let early = min(t_steer_a - t_a_off, t_steer_b - t_b_off)*1e9
+  if early < margin
+    let margin = early
+  end
+
+  let step = q1_a - q1_b
   let deviation = abs(step/dvbe_dc - 1)*100
-  echo "cd_cycle $&m sampled_dvbe_mv $&step*1e3 deviation_pct $&deviation"
+  echo "cd_cycle $&m sampled_dvbe_mv $&step*1e3 deviation_pct $&deviation steer_after_ns $&early"
   if deviation > worst_d
     let worst_d = deviation
   end
@@ -78,7 +99,7 @@ while m <= 6
   let m = m + 1
 end
 
-* Cv cycles: Q8 minus X when Cv leaves X, against VSS minus X when X is isolated
+* Q8 where TXV starts to fall, against the DC VBE of Q8 in phase 2
 let worst_v = 0
 let cycles_v = 0
 let m = 1
@@ -88,20 +109,15 @@ while m <= 6
   if t_on < 0
     break
   end
-  let t_p1e = -1
-  let t_off = -1
-  meas tran t_p1e when v(xdut.p1e)=$&half fall=1 td=$&t_on
-  meas tran t_off when v(xdut.txv)=$&half fall=$&m
-  if t_p1e < 0 or t_off < t_p1e
-    echo "charge: phase edges out of order in Cv cycle $&m"
+  let t_b = -1
+  meas tran t_b when v(xdut.txv)=$&start fall=1 td=$&t_on
+  if t_b < 0
+    echo "charge: no TXV edge in Cv cycle $&m"
     quit 1
   end
-  meas tran x_a find v(xdut.x) at=$&t_p1e
-  meas tran q8_b find v(xdut.q8) at=$&t_off
-  meas tran x_b find v(xdut.x) at=$&t_off
-  let step = (q8_b - x_b) + x_a
-  let deviation = abs(step/vbe_q8 - 1)*100
-  echo "cv_cycle $&m sampled_vbe_mv $&step*1e3 deviation_pct $&deviation"
+  meas tran q8_b find v(xdut.q8) at=$&t_b
+  let deviation = abs(q8_b/vbe_q8 - 1)*100
+  echo "cv_cycle $&m sampled_vbe_mv $&q8_b*1e3 deviation_pct $&deviation"
   if deviation > worst_v
     let worst_v = deviation
   end
@@ -117,5 +133,6 @@ let dvbe_mv = dvbe_dc*1e3
 echo "dvbe_dc_mv = $&dvbe_mv"
 echo "cd_charge_error_pct = $&worst_d"
 echo "cv_charge_error_pct = $&worst_v"
+echo "steer_margin_ns = $&margin"
 .endc
 .end

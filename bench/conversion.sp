@@ -32,11 +32,15 @@ Cbs bs 0 5f
 * die temperature as a node
 Btemp tsense 0 v=temper
 
+* Looser relative tolerance for the CPU budget of 128 cycles; the absolute
+* tolerances keep Q1 resolved through the steering swap, where 1e-3 alone stops
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+
 .save v(done) v(tsense) i(vdd) v(xdut.txv) v(xdut.txd) v(xdut.p2)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
 
 .control
-tran 2n 131u
+tran 20n 131u 0 20n
 let cycles = 128
 let half = supply/2
 
