@@ -32,15 +32,18 @@ xbd15 VDD VDD VDD VDD sg13_lv_pmos w=10u l=8u $ dummy, as xb1, tied off
 xbd16 VDD VDD VDD VDD sg13_lv_pmos w=10u l=8u $ dummy, as xb1, tied off
 
 * npn centre and ring
-xq1 Q1 Q1 VSS VSS npn13G2 Nx=4 $ Nx 4 keeps series resistance and self-heating under 0.1 % of dVBE
-xq8_1 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_2 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_3 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_4 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_5 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_6 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_7 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
-xq8_8 Q8 Q8 VSS VSS npn13G2 Nx=4 $ as xq1
+* Self-heating is off (selft=0): with it, the kit's thermal network stops the transient
+* at the steering swaps at -40 and 125 C (timestep too small). Its DC effect on dVBE
+* is measured by the fe_dc bench against a run with it on.
+xq1 Q1 Q1 VSS VSS npn13G2 Nx=4 selft=0 $ Nx 4 keeps series resistance and self-heating under 0.1 % of dVBE
+xq8_1 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_2 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_3 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_4 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_5 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_6 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_7 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
+xq8_8 Q8 Q8 VSS VSS npn13G2 Nx=4 selft=0 $ as xq1
 
 * npn dummies
 * Dummies carry no current, so their self-heating network is off (selft=0) to avoid the stall at zero current.

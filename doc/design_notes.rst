@@ -44,3 +44,22 @@ Integrator steps that stall at ss_cold with four Cd cycles in a row
    -40 C. A running converter only integrates Cd while Y is below the threshold, so
    Y peaks near VCM + alpha*dVBE*Cu/Cint, about 0.59 V at ss_cold, which the switch
    passes. The switch stays NMOS, because a p+ diffusion on Y leaks at 125 C.
+
+Transient stopped at the steering swaps
+   Every 128-cycle conversion stopped with "timestep too small" on Q1 a few ns after
+   a CLK edge, where the steering swaps. Looser absolute tolerances only moved the
+   stop later. The first cause was the 24 um by 0.2 um I8 steering switch, whose
+   channel charge threw Q1 by about 150 mV in under a nanosecond. The switches are
+   now 8 um and 1 um wide at L = 0.13 um, which keeps their drop near 25 mV at
+   ss_cold at the top code. The runs at -40 and 125 C still stopped until the kit's
+   self-heating network of the active npn13G2 units was turned off (selft=0). The
+   fe_dc sweep at tt shows what that leaves out: dVBE reads 0.03 to 0.11 % higher
+   without self-heating, 0.05 to 0.2 C of reading, which the model must add back.
+
+Charge check that read injection as a race
+   The first charge bench sampled Q1 and X at the instant each top-plate gate
+   crossed half supply, and read a 5.5 % error. Q1 itself stepped by the DC dVBE
+   within 0.05 %. The error was the switch's own channel charge, kicking Q1 and X
+   by about 3 mV at that instant. The bench now samples Q1 where the isolating gate
+   starts to fall, and checks separately that the steering starts only after that
+   gate is off.
