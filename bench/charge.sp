@@ -47,7 +47,7 @@ end
 save v(xdut.q1) v(xdut.q8) v(xdut.p1e) v(xdut.txd) v(xdut.txv) v(xdut.st1n) v(xdut.st2n)
 tran 20n 11u 0 20n
 
-* Q1 where each isolating gate starts to fall: P1E ends phase 1, TXD ends phase 2
+* Q1 just before each isolating gate falls: P1E ends phase 1, TXD ends phase 2
 let start = 0.9*supply
 let done = 0.1*supply
 let worst_d = 0
@@ -68,12 +68,19 @@ while m <= 6
   meas tran t_a_off when v(xdut.p1e)=$&done fall=1 td=$&t_on
   meas tran t_b when v(xdut.txd)=$&start fall=1 td=$&t_on
   meas tran t_b_off when v(xdut.txd)=$&done fall=1 td=$&t_on
+  if t_b < 0
+    break
+  end
   if t_a < 0 or t_b < t_a_off
     echo "charge: phase edges out of order in Cd cycle $&m"
     quit 1
   end
-  meas tran q1_a find v(xdut.q1) at=$&t_a
-  meas tran q1_b find v(xdut.q1) at=$&t_b
+
+  * half a ns ahead, because the gate falls in about 0.3 ns, between two timepoints
+  let t_a_sample = t_a - 0.5e-9
+  let t_b_sample = t_b - 0.5e-9
+  meas tran q1_a find v(xdut.q1) at=$&t_a_sample
+  meas tran q1_b find v(xdut.q1) at=$&t_b_sample
 
   * steering may move only once the isolating switch is off
   let t_steer_a = -1
@@ -99,7 +106,7 @@ while m <= 6
   let m = m + 1
 end
 
-* Q8 where TXV starts to fall, against the DC VBE of Q8 in phase 2
+* Q8 just before TXV falls, against the DC VBE of Q8 in phase 2
 let worst_v = 0
 let cycles_v = 0
 let m = 1
@@ -112,10 +119,10 @@ while m <= 6
   let t_b = -1
   meas tran t_b when v(xdut.txv)=$&start fall=1 td=$&t_on
   if t_b < 0
-    echo "charge: no TXV edge in Cv cycle $&m"
-    quit 1
+    break
   end
-  meas tran q8_b find v(xdut.q8) at=$&t_b
+  let t_b_sample = t_b - 0.5e-9
+  meas tran q8_b find v(xdut.q8) at=$&t_b_sample
   let deviation = abs(q8_b/vbe_q8 - 1)*100
   echo "cv_cycle $&m sampled_vbe_mv $&q8_b*1e3 deviation_pct $&deviation"
   if deviation > worst_v

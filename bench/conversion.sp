@@ -32,10 +32,6 @@ Cbs bs 0 5f
 * die temperature as a node
 Btemp tsense 0 v=temper
 
-* Looser relative tolerance for the CPU budget of 128 cycles; the absolute
-* tolerances keep Q1 resolved through the steering swap, where 1e-3 alone stops
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
-
 .save v(done) v(tsense) i(vdd) v(xdut.txv) v(xdut.txd) v(xdut.p2)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
 
@@ -53,12 +49,13 @@ if tdone < 0
 end
 
 * read COUNT from the output pins
+let t_read = tdone + 200e-9
 let count = 0
 let weight = 1
 let bit = 0
 while bit < 15
   let level = -1
-  meas tran level find v(c$&bit) at=$&tdone+200n
+  meas tran level find v(c$&bit) at=$&t_read
   if level < 0
     echo "conversion: COUNT bit $&bit could not be read"
     quit 1
@@ -105,7 +102,8 @@ let error = abs(reading - die)
 
 * supply power over the counted cycles
 let iavg = 0
-meas tran iavg avg i(vdd) from=$&tdone-128u to=$&tdone
+let t_first = tdone - 128e-6
+meas tran iavg avg i(vdd) from=$&t_first to=$&tdone
 let power = -iavg*supply*1e6
 
 echo "count = $&count"

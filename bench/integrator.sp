@@ -17,22 +17,23 @@ RQ1 q1s q1 5k
 VQ8 q8s 0 0.66
 RQ8 q8s q8 5k
 
-* Switch controls: cycle 0 resets, cycles 1 to 4 select Cd, cycles 5 to 8 select Cv
+* Switch controls: cycle 0 resets, then Cd and Cv alternate as in a running loop,
+* which keeps Y within the range a converter gives it
 VP1E p1e_in 0 pwl(0n 0 9n 0 10n {vdd} 490n {vdd} 491n 0 1009n 0 1010n {vdd} 1490n {vdd} 1491n 0 2009n 0 2010n {vdd} 2490n {vdd} 2491n 0 3009n 0 3010n {vdd} 3490n {vdd} 3491n 0 4009n 0 4010n {vdd} 4490n {vdd} 4491n 0 5009n 0 5010n {vdd} 5490n {vdd} 5491n 0 6009n 0 6010n {vdd} 6490n {vdd} 6491n 0 7009n 0 7010n {vdd} 7490n {vdd} 7491n 0 8009n 0 8010n {vdd} 8490n {vdd} 8491n 0 9010n 0)
 XBP1E p1e p1e_in vdd 0 sg13g2_buf_1
 VP2 p2_in 0 pwl(0n 0 500n 0 501n {vdd} 1003n {vdd} 1004n 0 1500n 0 1501n {vdd} 2003n {vdd} 2004n 0 2500n 0 2501n {vdd} 3003n {vdd} 3004n 0 3500n 0 3501n {vdd} 4003n {vdd} 4004n 0 4500n 0 4501n {vdd} 5003n {vdd} 5004n 0 5500n 0 5501n {vdd} 6003n {vdd} 6004n 0 6500n 0 6501n {vdd} 7003n {vdd} 7004n 0 7500n 0 7501n {vdd} 8003n {vdd} 8004n 0 8500n 0 8501n {vdd} 9003n {vdd} 9004n 0 9010n 0)
 XBP2 p2 p2_in vdd 0 sg13g2_buf_1
-VTXD txd_in 0 pwl(0n 0 1205n 0 1206n {vdd} 2000n {vdd} 2001n 0 2205n 0 2206n {vdd} 3000n {vdd} 3001n 0 3205n 0 3206n {vdd} 4000n {vdd} 4001n 0 4205n 0 4206n {vdd} 5000n {vdd} 5001n 0 9010n 0)
+VTXD txd_in 0 pwl(0n 0 1205n 0 1206n {vdd} 2000n {vdd} 2001n 0 3205n 0 3206n {vdd} 4000n {vdd} 4001n 0 5205n 0 5206n {vdd} 6000n {vdd} 6001n 0 7205n 0 7206n {vdd} 8000n {vdd} 8001n 0 9010n 0)
 XBTXD txd txd_in vdd 0 sg13g2_buf_1
-VTVD tvd_in 0 pwl(0n {vdd} 1200n {vdd} 1201n 0 2009n 0 2010n {vdd} 2200n {vdd} 2201n 0 3009n 0 3010n {vdd} 3200n {vdd} 3201n 0 4009n 0 4010n {vdd} 4200n {vdd} 4201n 0 5009n 0 5010n {vdd} 9000n {vdd} 9001n 0 9010n 0)
+VTVD tvd_in 0 pwl(0n {vdd} 1200n {vdd} 1201n 0 2009n 0 2010n {vdd} 3200n {vdd} 3201n 0 4009n 0 4010n {vdd} 5200n {vdd} 5201n 0 6009n 0 6010n {vdd} 7200n {vdd} 7201n 0 8009n 0 8010n {vdd} 9010n {vdd})
 XBTVD tvd tvd_in vdd 0 sg13g2_buf_1
-VTXV txv_in 0 pwl(0n 0 5205n 0 5206n {vdd} 6000n {vdd} 6001n 0 6205n 0 6206n {vdd} 7000n {vdd} 7001n 0 7205n 0 7206n {vdd} 8000n {vdd} 8001n 0 8205n 0 8206n {vdd} 9000n {vdd} 9001n 0 9010n 0)
+VTXV txv_in 0 pwl(0n 0 2205n 0 2206n {vdd} 3000n {vdd} 3001n 0 4205n 0 4206n {vdd} 5000n {vdd} 5001n 0 6205n 0 6206n {vdd} 7000n {vdd} 7001n 0 8205n 0 8206n {vdd} 9000n {vdd} 9001n 0 9010n 0)
 XBTXV txv txv_in vdd 0 sg13g2_buf_1
-VTVV tvv_in 0 pwl(0n {vdd} 5200n {vdd} 5201n 0 6009n 0 6010n {vdd} 6200n {vdd} 6201n 0 7009n 0 7010n {vdd} 7200n {vdd} 7201n 0 8009n 0 8010n {vdd} 8200n {vdd} 8201n 0 9010n 0)
+VTVV tvv_in 0 pwl(0n {vdd} 2200n {vdd} 2201n 0 3009n 0 3010n {vdd} 4200n {vdd} 4201n 0 5009n 0 5010n {vdd} 6200n {vdd} 6201n 0 7009n 0 7010n {vdd} 8200n {vdd} 8201n 0 9009n 0 9010n {vdd} 9010n {vdd})
 XBTVV tvv tvv_in vdd 0 sg13g2_buf_1
 VBVS bvs_in 0 pwl(0n 0 9n 0 10n {vdd} 493n {vdd} 494n 0 1009n 0 1010n {vdd} 1493n {vdd} 1494n 0 2009n 0 2010n {vdd} 2493n {vdd} 2494n 0 3009n 0 3010n {vdd} 3493n {vdd} 3494n 0 4009n 0 4010n {vdd} 4493n {vdd} 4494n 0 5009n 0 5010n {vdd} 5493n {vdd} 5494n 0 6009n 0 6010n {vdd} 6493n {vdd} 6494n 0 7009n 0 7010n {vdd} 7493n {vdd} 7494n 0 8009n 0 8010n {vdd} 8493n {vdd} 8494n 0 9010n 0)
 XBBVS bvs bvs_in vdd 0 sg13g2_buf_1
-VBQV bqv_in 0 pwl(0n 0 5500n 0 5501n {vdd} 6003n {vdd} 6004n 0 6500n 0 6501n {vdd} 7003n {vdd} 7004n 0 7500n 0 7501n {vdd} 8003n {vdd} 8004n 0 8500n 0 8501n {vdd} 9003n {vdd} 9004n 0 9010n 0)
+VBQV bqv_in 0 pwl(0n 0 2500n 0 2501n {vdd} 3003n {vdd} 3004n 0 4500n 0 4501n {vdd} 5003n {vdd} 5004n 0 6500n 0 6501n {vdd} 7003n {vdd} 7004n 0 8500n 0 8501n {vdd} 9003n {vdd} 9004n 0 9010n 0)
 XBBQV bqv bqv_in vdd 0 sg13g2_buf_1
 VRSTI rsti_in 0 pwl(0n {vdd} 480n {vdd} 481n 0 9010n 0)
 XBRSTI rsti rsti_in vdd 0 sg13g2_buf_1
@@ -53,9 +54,9 @@ while k < 9
   let k = k + 1
 end
 
-* Average the steps of each selection
-let dyd = (ys[4] - ys[0])/4
-let dyv = (ys[8] - ys[4])/4
+* Average the steps of each selection (Cd in odd cycles, Cv in even ones)
+let dyd = (ys[1] - ys[0] + ys[3] - ys[2] + ys[5] - ys[4] + ys[7] - ys[6])/4
+let dyv = (ys[2] - ys[1] + ys[4] - ys[3] + ys[6] - ys[5] + ys[8] - ys[7])/4
 let dy_d_mv = dyd*1e3
 let dy_v_mv = dyv*1e3
 let ideal_d = 7/6*0.055

@@ -63,3 +63,10 @@ Charge check that read injection as a race
    by about 3 mV at that instant. The bench now samples Q1 where the isolating gate
    starts to fall, and checks separately that the steering starts only after that
    gate is off.
+
+Looser tolerances for the long conversion
+   reltol = 1e-3, with or without tighter absolute tolerances, cut the CPU time of a
+   conversion by about a third, but runs then stopped on Q1 at a steering swap at
+   unpredictable times (2 to 121 us in). The conversion keeps the project's
+   reltol = 1e-4 with gear integration and a 20 ns maximum step, and the CPU target
+   of about 5 minutes for 128 cycles is not met (see the README).
