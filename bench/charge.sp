@@ -51,7 +51,7 @@ tran 20n 11u 0 20n
 let start = 0.9*supply
 let done = 0.1*supply
 let worst_d = 0
-let margin = 1
+let margin = 1e6
 let cycles_d = 0
 let m = 1
 while m <= 6

@@ -70,3 +70,13 @@ Looser tolerances for the long conversion
    unpredictable times (2 to 121 us in). The conversion keeps the project's
    reltol = 1e-4 with gear integration and a 20 ns maximum step, and the CPU target
    of about 5 minutes for 128 cycles is not met (see the README).
+
+Sampled dVBE 0.05 % below its DC value (row cd_charge_error, first attempt)
+   The charge bench at tt samples Q1 at 55.049 mV of step against 55.076 mV of DC
+   dVBE, where the row allows 0.01 %. The steering is not the cause: it starts 8 ns
+   after the isolating switch is off. Q1 is still creeping towards both of its DC
+   levels at the sampling instants, by about 13 uV each, with a tail of a few
+   hundred ns. The likely source is VBANK: about 9.5 pF of bank and reference gates,
+   kicked at every swap through the gate-drain overlap of the bank units whose
+   drains move by dVBE, and restored only by the small gm of the trim reference.
+   A faster or better decoupled VBANK driver is the next attempt.
