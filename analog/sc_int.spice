@@ -1,5 +1,5 @@
 * Switched-capacitor integrator
-.subckt sc_int VSS X Y OUT VCM VCMP Q1 Q8 P1E P2 TXD TVD TXV TVV BVS BQV RSTI
+.subckt sc_int VDD VSS X Y OUT VCM VCMP Q1 Q8 P1E P2 TXD TVD TXV TVV BVS BQV RSTI
 
 * Integrating capacitor, six units
 XCI1 X Y cap_cmim w=4.47u l=4.47u           $ 30 fF unit, top plate on the summing node
@@ -34,7 +34,8 @@ XSVV TV TVV VCMP VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XSXV
 
 * Bottom plate switches
 XSBS BV BVS VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ 30 fF to VSS
-XSBQ BV BQV Q8 VSS sg13_lv_nmos w=0.5u l=0.13u     $ wider, Q8 near 0.66 V leaves little gate drive
+XSBQ BV BQV Q8 VSS sg13_lv_nmos w=0.5u l=0.13u     $ carries the hot end, where Q8 falls to 0.48 V
+XSBP BV BVS Q8 VDD sg13_lv_pmos w=1u l=0.13u       $ carries the cold end, where the NMOS alone stops near 0.66 V against Q8 at 0.73 V
 
 * Wire loads
 XWX X VSS cparasitic c=4f                    $ summing node routing

@@ -12,7 +12,7 @@ Xsteer VDD i1 i8 q1 q8 st1n st2n fe_steer
 * integrator and comparator
 Xvcm VDD VSS ivcm vcm vcmp vcm
 Xota VDD VSS iota vcm x out ota
-Xint VSS x y out vcm vcmp q1 q8 p1e p2 txd tvd txv tvv bvs bqv rsti sc_int
+Xint VDD VSS x y out vcm vcmp q1 q8 p1e p2 txd tvd txv tvv bvs bqv rsti sc_int
 Xcmp VDD VSS y vcmp stb rstl d comparator
 
 * phases

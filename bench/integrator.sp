@@ -7,7 +7,7 @@ BV 0 ivcm I = 1u*(temper+273.15)/300.15
 * Blocks under test
 XREF vdd 0 ivcm vcm vcmp vcm
 XAMP vdd 0 iota vcm x out ota
-XINT 0 x y out vcm vcmp q1 q8 p1e p2 txd tvd txv tvv bvs bqv rsti sc_int
+XINT vdd 0 x y out vcm vcmp q1 q8 p1e p2 txd tvd txv tvv bvs bqv rsti sc_int
 XCY y 0 cparasitic c=5f
 XCP vcmp 0 cparasitic c=5f
 

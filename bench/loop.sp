@@ -16,7 +16,7 @@ XV1 vdd 0 ivcm1 vcm1 vcmp1 vcm
 XA1 vdd 0 iota1 vcm1 inn1 out1 ota
 VI1 inn1 x1 dc 0 ac 1
 II1 0 x1 dc 0 ac 0
-XS1 0 x1 y1 out1 vcm1 vcmp1 q11 q81 vdd 0 0 vdd 0 vdd vdd 0 0 sc_int
+XS1 vdd 0 x1 y1 out1 vcm1 vcmp1 q11 q81 vdd 0 0 vdd 0 vdd vdd 0 0 sc_int
 XCY1 y1 0 cparasitic c=5f
 XCP1 vcmp1 0 cparasitic c=5f
 
@@ -31,7 +31,7 @@ XV2 vdd 0 ivcm2 vcm2 vcmp2 vcm
 XA2 vdd 0 iota2 vcm2 inn2 out2 ota
 VI2 inn2 x2 dc 0 ac 1
 II2 0 x2 dc 0 ac 0
-XS2 0 x2 y2 out2 vcm2 vcmp2 q12 q82 0 vdd vdd 0 0 vdd 0 0 0 sc_int
+XS2 vdd 0 x2 y2 out2 vcm2 vcmp2 q12 q82 0 vdd vdd 0 0 vdd 0 0 0 sc_int
 XCY2 y2 0 cparasitic c=5f
 XCP2 vcmp2 0 cparasitic c=5f
 L2 out2 x2 1e12
@@ -47,7 +47,7 @@ XV3 vdd 0 ivcm3 vcm3 vcmp3 vcm
 XA3 vdd 0 iota3 vcm3 inn3 out3 ota
 VI3 inn3 x3 dc 0 ac 1
 II3 0 x3 dc 0 ac 0
-XS3 0 x3 y3 out3 vcm3 vcmp3 q13 q83 0 vdd 0 vdd vdd 0 0 vdd 0 sc_int
+XS3 vdd 0 x3 y3 out3 vcm3 vcmp3 q13 q83 0 vdd 0 vdd vdd 0 0 vdd 0 sc_int
 XCY3 y3 0 cparasitic c=5f
 XCP3 vcmp3 0 cparasitic c=5f
 L3 out3 x3 1e12
@@ -63,7 +63,7 @@ XV4 vdd 0 ivcm4 vcm4 vcmp4 vcm
 XA4 vdd 0 iota4 vcm4 inn4 out4 ota
 VI4 inn4 x4 dc 0 ac 1
 II4 0 x4 dc 0 ac 0
-XS4 0 x4 y4 out4 vcm4 vcmp4 q14 q84 0 vdd vdd 0 0 vdd 0 0 0 sc_int
+XS4 vdd 0 x4 y4 out4 vcm4 vcmp4 q14 q84 0 vdd vdd 0 0 vdd 0 0 0 sc_int
 XCY4 y4 0 cparasitic c=5f
 XCP4 vcmp4 0 cparasitic c=5f
 L4 out4 m4 1e12
@@ -80,7 +80,7 @@ XV5 vdd 0 ivcm5 vcm5 vcmp5 vcm
 XA5 vdd 0 iota5 vcm5 inn5 out5 ota
 VI5 inn5 x5 dc 0 ac 1
 II5 0 x5 dc 0 ac 0
-XS5 0 x5 y5 out5 vcm5 vcmp5 q15 q85 0 vdd vdd 0 0 vdd 0 0 0 sc_int
+XS5 vdd 0 x5 y5 out5 vcm5 vcmp5 q15 q85 0 vdd vdd 0 0 vdd 0 0 0 sc_int
 XCY5 y5 0 cparasitic c=5f
 XCP5 vcmp5 0 cparasitic c=5f
 L5 out5 m5 1e12

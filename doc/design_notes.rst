@@ -80,3 +80,14 @@ Sampled dVBE 0.05 % below its DC value (row cd_charge_error, first attempt)
    kicked at every swap through the gate-drain overlap of the bank units whose
    drains move by dVBE, and restored only by the small gm of the trim reference.
    A faster or better decoupled VBANK driver is the next attempt.
+
+Cv short of charge at ss_cold
+   A 128-cycle conversion at ss_cold and -40 C counted 40 where tt counts 37, and
+   read 15.6 C high. The NMOS switch that puts Cv's bottom plate on Q8 had 0.41 V of
+   gate drive against Q8 at 0.73 V and stopped near 0.66 V, so every Cv packet was
+   about 10 % short. Cv's bottom plate is neither X nor Y, so a PMOS now sits in
+   parallel, driven by BVS, which is low from the end of phase 1 through phase 2 of
+   every Cv cycle. The NMOS to VSS turns off before the PMOS turns on, and the other
+   way round, at both temperature ends. With Q8 held at 0.73 V the Cv step is now
+   within 0.5 % of Cu times Q8 (integrator bench at ss_cold). sc_int gained a VDD pin
+   for the PMOS well.
