@@ -64,14 +64,14 @@ def main(argv=None):
         sys.stderr.write(result.stdout + result.stderr)
         print("demo: the conversion run failed", file=sys.stderr)
         return 1
-    runs = sorted((ROOT / "build" / "signoff").glob("*/spec/conversion/*/run.log"),
-                  key=lambda path: path.stat().st_mtime)
-    if not runs:
-        print("demo: no run log was written", file=sys.stderr)
+    log = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
+           / f"{args.corner}_temp_{args.temp:g}" / "run.log")
+    if not log.is_file():
+        print(f"demo: {log.relative_to(ROOT)} was not written", file=sys.stderr)
         return 1
-    found = figures(runs[-1].read_text(errors="replace"))
+    found = figures(log.read_text(errors="replace"))
     if "count" not in found:
-        print(f"demo: {runs[-1]} holds no count", file=sys.stderr)
+        print(f"demo: {log.relative_to(ROOT)} holds no count", file=sys.stderr)
         return 1
     count = int(found["count"])
     print(f"COUNT = {count} of {CYCLES} cycles")

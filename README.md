@@ -72,6 +72,28 @@ currents every half cycle, so Q1 gives dVBE and Q8 gives VBE at one centroid.
 
 RESULTS_TABLE
 
+## Simulation time
+
+A 128-cycle conversion is a transient of 131 us of the whole transistor netlist (about
+460 MOS devices and 25 bipolars) with the controller in d_cosim. Device evaluation
+takes most of the time, and every clock edge needs a few hundred timepoints. The
+conversion deck uses ngspice's gear integration with reltol = 1e-4 and a 20 ns
+maximum step. Looser tolerances stopped runs on Q1 at a steering swap (see
+`doc/design_notes.rst`).
+
+| Run at ss_cold (-40 C), one ngspice thread | CPU time |
+|---|---|
+| 16 cycles (19 us of transient) | 220 s |
+| 128 cycles (131 us of transient) | 1558 s |
+
+Both were timed with `/usr/bin/time` on copies of the conversion deck that signoff
+wrote for tt, with the ss_cold model corners, 1.14 V and -40 C put in by hand, on
+this machine's 8-core host with other runs beside them. They were made before the
+PMOS was added to Cv's bottom-plate switch, which adds one device. The target of
+about 5 minutes for a 128-cycle conversion is not met. CI runs nine such
+conversions (three corners at three temperatures) in parallel, each in 15 to 30
+minutes, so `make check` takes about an hour on 8 cores.
+
 ## Using it
 
 You need the tools of this machine kind: ngspice 45 with d_cosim, Verilator,
@@ -83,7 +105,7 @@ is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the controller and runs one 128-cycle transistor-level conversion at 27 C (`make demo TEMP=-40` for another temperature), then prints COUNT and the reading |
+| `make demo` | builds the controller and runs one 128-cycle transistor-level conversion at 27 C (`make demo TEMP=-40` for another temperature), then prints COUNT and the reading; it takes 15 to 25 minutes |
 | `make check` | what CI runs: the unit tests, the controller test in Icarus, and `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make rtl` | builds the controller into `build/rtl/seatherm_ctrl.so` with `ngspice vlnggen` |
 | `make transfer` | refits `design/transfer.spice` from `design/fe_dc_tt.csv` |
