@@ -22,6 +22,9 @@ Rt2 low t2 1k
 Rt1 low t1 1k
 Rt0 low t0 1k
 
+* Start the op from a reset decision latch; without it the op fails at ss_cold, -40 C
+.nodeset v(xdut.d)=0
+
 Xdut vdd 0 clk rst_n start osr1 osr0 t5 t4 t3 t2 t1 t0 done bs
 + c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 seatherm
 

@@ -91,3 +91,10 @@ Cv short of charge at ss_cold
    way round, at both temperature ends. With Q8 held at 0.73 V the Cv step is now
    within 0.5 % of Cu times Q8 (integrator bench at ss_cold). sc_int gained a VDD pin
    for the PMOS well.
+
+Operating point lost at ss_cold, -40 C
+   After the PMOS went onto Cv's bottom plate, the conversion's operating point at
+   ss_cold and -40 C failed in gmin and source stepping, and the transient stopped
+   at its first timepoint. The decision latch sat at a mid level in the op, so BVS
+   half-opened both bottom-plate paths. A nodeset of the decision node at 0 (the
+   latch's reset state) in the conversion and charge benches lets the op converge.
