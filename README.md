@@ -70,7 +70,45 @@ currents every half cycle, so Q1 gives dVBE and Q8 gives VBE at one centroid.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with estimated wire loads;
+no layout is drawn yet) in the full `signoff run signoff/seatherm.toml` of 2026-12-25,
+and is the worst over the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and
+-40 C, ff_hot at 1.26 V and 125 C) and over the temperatures that a row names. The
+conversion at ss_cold and -40 C did not run in that pass (its operating point failed);
+it was fixed afterwards and is judged by CI. The model, the layout, the gradient tool
+and the controller's bench and flow are not built yet, so their rows stand in
+`signoff/pending`.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| conversion_typical: 128-cycle error at tt, -40/27/125 C | 7 C | 2.21 / 1.15 / 1.56 C | met |
+| conversion_corners: 128-cycle error, every corner | 13 C | 4.61 C (ss_cold at 27 C) | met on 8 of 9 runs in that pass |
+| power at tt, 27 C | 85 uW | 40.7 uW (transistors only) | met; the controller's share is pending |
+| trim_range_down, trim_range_up at 30 C | 8 C | 10.35 C, 8.94 C | met |
+| trim_step at 30 C | 0.6 C | 0.468 C | met |
+| supply_sensitivity at 27 C | 0.3 C | 0.047 C | met |
+| dvbe_spread, 30 samples at 27 C | 0.25 % | 0.140 % | met on the schematic; the row is for the extracted layout |
+| integrator_phase_margin | 60 deg | 74.4 deg | met |
+| bias_startup | 20 us | 0.26 us | met |
+| trimmed_error, model_match, gradient_residue | | | not built |
+| logic_bench, logic_reset, flow rows | | | not built |
+
+The project adds rows of its own for the findings of the design review:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| count_match: Cv cycles against COUNT | 0 | 0 | met |
+| trim_monotonic: backward trim steps | 0 | 0 | met |
+| trim_code_dvbe: dVBE at the end codes, -40 and 125 C | 0.5 % | 0.389 % | met |
+| cd_charge_error: sampled Q1 step against DC dVBE | 0.01 % | 0.071 % | not met (pending) |
+| steering_order: steering after the top plate opens | 0 ns | 4.3 ns | met |
+| comparator_kickback: Y shift across one comparison | 30 uV | 5.9 uV | met |
+| ota_gain_low, ota_gain_high at -40 and 125 C | 60 dB | 60.04 dB, 59.04 dB | high side not met at ss models and 125 C (pending) |
+| vcm_quiet: VCM change between half cycles | 5 uV | 0.6 uV | met |
+| clock_order, comparator_decision, controller_cosim | 1 | 1 | met |
+
+At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is 32,
+41 and 55 uW.
 
 ## Simulation time
 
