@@ -52,7 +52,9 @@ First review
      - serious
      - Steering is driven from the late phases and swaps only inside the gaps.
      - ``charge`` bench: the Q1 step that Cd samples against the DC dVBE of the
-       same run (project row ``cd_charge_error``, max 0.01 %).
+       same run (project row ``cd_charge_error``, max 0.01 %, not met yet and
+       pending) and the time from the isolating switch to the steering (project
+       row ``steering_order``).
      - yes
    * - R5
      - With both top plates on X through phase 1 the unselected capacitor leaves
@@ -67,8 +69,9 @@ First review
        cascode has -3.6 to +19 dB of gain at Y = VCM - 0.2 V.
      - serious
      - VCM near 0.55 V within +-50 mV; at least 60 dB over VCM +- 0.2 V.
-     - ``loop`` bench: DC gain at Y = VCM +- 0.2 V (project row ``ota_dc_gain``,
-       min 60 dB, at -40 and 125 C at every corner).
+     - ``loop`` bench: DC gain at Y = VCM +- 0.2 V (project rows ``ota_gain_low``
+       and ``ota_gain_high``, min 60 dB, at -40 and 125 C at every corner; the
+       high side misses at ss models and 125 C and is pending).
      - yes
    * - R7
      - A core without a start-up branch starts alone at tt, but stays at 7 pA at
@@ -162,7 +165,8 @@ First review
      - minor
      - VCM settles within 5 uV in each phase; Cv's bottom plate moves only when Cv
        is selected.
-     - ``vcm`` bench: ``vcmp_settle_uv``.
+     - ``vcm`` bench: change of VCM between the ends of successive half cycles
+       with the parking output kicked (project row ``vcm_quiet``, max 5 uV).
      - yes
    * - R19
      - The bank's gate line needs tens of us after a TRIM change at the lowest code.
