@@ -107,6 +107,10 @@ let error = abs(reading - die)
 let iavg = 0
 let t_first = tdone - 128e-6
 meas tran iavg avg i(vdd) from=$&t_first to=$&tdone
+if iavg >= 0
+  echo "conversion: no supply current was measured"
+  quit 1
+end
 let power = -iavg*supply*1e6
 
 echo "count = $&count"
