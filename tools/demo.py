@@ -56,7 +56,7 @@ def main(argv=None):
         print(f"demo: {error}", file=sys.stderr)
         return 2
 
-    print(f"demo: converting at {args.temp:g} C, corner {args.corner} (a few minutes)", flush=True)
+    print(f"demo: converting at {args.temp:g} C, corner {args.corner} (15 to 25 minutes of CPU)", flush=True)
     command = ["signoff", "sim", "signoff/seatherm.toml", "conversion",
                "--corner", args.corner, "--at", f"temp={args.temp:g}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
