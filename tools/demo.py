@@ -65,7 +65,7 @@ def main(argv=None):
         print("demo: the conversion run failed", file=sys.stderr)
         return 1
     log = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
-           / f"{args.corner}_temp_{args.temp:g}" / "run.log")
+           / f"{args.corner}_temp_{float(args.temp)}" / "run.log")
     if not log.is_file():
         print(f"demo: {log.relative_to(ROOT)} was not written", file=sys.stderr)
         return 1
