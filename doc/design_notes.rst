@@ -98,3 +98,42 @@ Operating point lost at ss_cold, -40 C
    at its first timepoint. The decision latch sat at a mid level in the op, so BVS
    half-opened both bottom-plate paths. A nodeset of the decision node at 0 (the
    latch's reset state) in the conversion and charge benches lets the op converge.
+
+Beta multiplier following the supply
+   The plain multiplier moved its output by 3.6 % over 1.14 to 1.26 V, because its
+   NMOS drain followed VDD while the resistor dropped only about 70 mV. NMOS cascodes
+   brought the bias to 0.42 % and Iu, bank included, to 0.88 %.
+
+Trim mirror error
+   Without cascodes Iu came out 1.24 times IFE and followed the supply, because the
+   sinks' drains sat at VBANK and the reference diode near 0.25 V. Each sink group
+   now has its own cascode and the reference is a stacked diode.
+
+Start-up injector on the wrong node
+   After the cascodes went in, the injector still fed the core's gate line while the
+   cascode gate line stayed at 0 from a true zero state, and the zero-state start
+   took 5.5 us at tt. The injector now feeds the cascode gate line, and the core
+   settles in 0.26 us at ss_cold.
+
+A zero state that was not zero
+   With uic the kit models dropped the .ic node values, so the start-up bench's zero
+   state was really a kick start, which hid the fault above. The bench uses .ic
+   without uic.
+
+Controller build and test
+   A comment that began with the word Verilator was read as a pragma, ngspice took
+   vlnggen's Verilator options as its own until they followed "--", and Icarus
+   never ran the asynchronous reset while RST_N was simply 0 at time zero (the
+   testbench drives it from X to 0).
+
+Clock generator current and a race on EN
+   The first clock generator drew 2.15 uA, from its delay capacitors and crowbar
+   current in the slow-node receivers. Smaller capacitors on rhigh and four-high
+   NOR receivers brought it to 1.43 uA. Clearing EN on RUN low raced with RUN
+   falling at the falling edge, so TXV briefly overlapped TVV. The clear now acts only
+   in the first 50 ns of phase 1.
+
+Comparator kickback
+   Inputs of 2 um by 0.26 um kicked Y by 19 mV during evaluation. Inputs of 1 um by
+   0.13 um kick 7.6 mV, and the reset returns the charge, so Y moves by 5.9 uV at
+   most across one comparison.
