@@ -64,7 +64,12 @@ let previous = -1
 let k = 2
 while k < 10
   let tk = k*500e-9 + 465e-9
+  let vcm_at_end = -1
   meas tran vcm_at_end find v(vcm) at=$&tk
+  if vcm_at_end < 0
+    echo "vcm: no VCM sample at $&tk"
+    quit 1
+  end
   if previous > 0
     let e = abs(vcm_at_end - previous)
     if e > worst_step
