@@ -1,4 +1,4 @@
-PTAT bias
+* PTAT bias
 
 .subckt bias VDD VSS IFE IOTA IVCM
 

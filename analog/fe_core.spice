@@ -1,4 +1,4 @@
-Front-end bank and bipolar array
+* Front-end bank and bipolar array
 
 .subckt fe_core VDD VSS VBANK I1 I8 Q1 Q8
 

@@ -1,4 +1,4 @@
-Front-end steering switches
+* Front-end steering switches
 
 .subckt fe_steer VDD I1 I8 Q1 Q8 ST1N ST2N
 

@@ -1,4 +1,4 @@
-Floating-point trim DAC
+* Floating-point trim DAC
 
 .subckt fe_trim VDD VSS IFE T5 T4 T3 T2 T1 T0 VBANK
 
