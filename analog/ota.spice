@@ -3,14 +3,19 @@
 
 * Bias mirror
 XMB0 IOTA IOTA VSS VSS sg13_lv_nmos w=2u l=8u          $ narrow and long so VGS stays above 0.2 V at 125 C
-XMB1 PB IOTA VSS VSS sg13_lv_nmos w=2u l=8u            $ 1 uA, unit copy of XMB0
+XMB1 TR IOTA VSS VSS sg13_lv_nmos w=2u l=8u            $ 1 uA, tail unit at the tail's own drain voltage
 XMB2 PC IOTA VSS VSS sg13_lv_nmos w=2u l=8u            $ 1 uA, unit copy of XMB0
 
 * PMOS source gate
-XMP0 PB PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4        $ four 0.25 uA fingers, weak inversion
+* The reference runs through a replica input device and a replica cascode, so XMB1 and XMP0
+* see the drain voltages of a tail unit and a folding source. Without them the output
+* branches carried nearly twice their share at 125 C and the gain fell below 60 dB.
+XMR PB INP TR VSS sg13_lv_nmos w=2u l=2u               $ current density of XM1, so TR sits at T
+XMPR PB PC PS VDD sg13_lv_pmos w=12u l=1u ng=4         $ current density of XM5, so PS sits at F1
+XMP0 PS PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4        $ four 0.25 uA fingers, weak inversion
 
 * PMOS cascode gate
-XRPC VDD PX VSS rppd w=0.5u l=288u b=0                 $ 150 kohm, source headroom near 6 UT
+XRPC VDD PX VSS rppd w=0.5u l=240u b=0                 $ 125 kohm, source headroom near 5.5 UT leaves XM6 0.2 V at 125 C
 XMPC PC PC PX VDD sg13_lv_pmos w=8u l=1u ng=2          $ replica of the PMOS cascodes
 
 * NMOS cascode gate
@@ -37,11 +42,11 @@ XM3 F1 PB VDD VDD sg13_lv_pmos w=72u l=2u ng=18        $ eighteen fingers of XMP
 XM4 F2 PB VDD VDD sg13_lv_pmos w=72u l=2u ng=18        $ matched to XM3
 
 * PMOS cascodes
-XM5 A1 PC F1 VDD sg13_lv_pmos w=6u l=1u ng=2           $ 0.75 uA at the density of XMPC
+XM5 A1 PC F1 VDD sg13_lv_pmos w=6u l=1u ng=2           $ 0.5 uA, the folding current less half the tail
 XM6 OUT PC F2 VDD sg13_lv_pmos w=6u l=1u ng=2          $ matched to XM5
 
 * NMOS cascodes
-XM7 A1 NC B1 VSS sg13_lv_nmos w=6u l=2u ng=2           $ 0.75 uA at the density of XMNC, small for a high pole
+XM7 A1 NC B1 VSS sg13_lv_nmos w=6u l=2u ng=2           $ 0.5 uA, small for a high pole
 XM8 OUT NC B2 VSS sg13_lv_nmos w=6u l=2u ng=2          $ matched to XM7
 
 * Output mirror

@@ -3,11 +3,14 @@ Integrator loop phase margin
 .param vq1=0.66 vq8=0.66 dy=0.2
 VDD vdd 0 {vdd}
 
-* Gates are static: vdd is on, 0 is off. Y carries a 5 fF stand-in for the comparator input.
+* Gates are static: vdd is on, 0 is off. Each copy has its own bias cell. IFE carries
+* the load that fe_trim presents (its reference cascode over eight 1/4 um sinks), and
+* the comparator sits on Y and VCMP with its strobe low, as in phase 2.
 
 * Phase 1, unity gain through P1E, both top plates parked
-BI1 0 iota1 I = 1u*(temper+273.15)/300.15
-BV1 0 ivcm1 I = 1u*(temper+273.15)/300.15
+XB1 vdd 0 ife1 iota1 ivcm1 bias
+XFC1 ife1 ife1 nr1 0 sg13_lv_nmos w=4u l=2u
+XFS1 nr1 nr1 0 0 sg13_lv_nmos w=8u l=4u ng=8
 VQ11 q1s1 0 {vq1}
 RQ11 q1s1 q11 5k
 VQ81 q8s1 0 {vq8}
@@ -17,12 +20,12 @@ XA1 vdd 0 iota1 vcm1 inn1 out1 ota
 VI1 inn1 x1 dc 0 ac 1
 II1 0 x1 dc 0 ac 0
 XS1 vdd 0 x1 y1 out1 vcm1 vcmp1 q11 q81 vdd 0 0 vdd 0 vdd vdd 0 0 sc_int
-XCY1 y1 0 cparasitic c=5f
-XCP1 vcmp1 0 cparasitic c=5f
+XC1 vdd 0 y1 vcmp1 0 vdd d1 comparator
 
 * Phase 2 with Cd on X, DC path through a bench inductor
-BI2 0 iota2 I = 1u*(temper+273.15)/300.15
-BV2 0 ivcm2 I = 1u*(temper+273.15)/300.15
+XB2 vdd 0 ife2 iota2 ivcm2 bias
+XFC2 ife2 ife2 nr2 0 sg13_lv_nmos w=4u l=2u
+XFS2 nr2 nr2 0 0 sg13_lv_nmos w=8u l=4u ng=8
 VQ12 q1s2 0 {vq1}
 RQ12 q1s2 q12 5k
 VQ82 q8s2 0 {vq8}
@@ -32,13 +35,13 @@ XA2 vdd 0 iota2 vcm2 inn2 out2 ota
 VI2 inn2 x2 dc 0 ac 1
 II2 0 x2 dc 0 ac 0
 XS2 vdd 0 x2 y2 out2 vcm2 vcmp2 q12 q82 0 vdd vdd 0 0 vdd 0 0 0 sc_int
-XCY2 y2 0 cparasitic c=5f
-XCP2 vcmp2 0 cparasitic c=5f
+XC2 vdd 0 y2 vcmp2 0 vdd d2 comparator
 L2 out2 x2 1e12
 
 * Phase 2 with Cv on X
-BI3 0 iota3 I = 1u*(temper+273.15)/300.15
-BV3 0 ivcm3 I = 1u*(temper+273.15)/300.15
+XB3 vdd 0 ife3 iota3 ivcm3 bias
+XFC3 ife3 ife3 nr3 0 sg13_lv_nmos w=4u l=2u
+XFS3 nr3 nr3 0 0 sg13_lv_nmos w=8u l=4u ng=8
 VQ13 q1s3 0 {vq1}
 RQ13 q1s3 q13 5k
 VQ83 q8s3 0 {vq8}
@@ -48,13 +51,13 @@ XA3 vdd 0 iota3 vcm3 inn3 out3 ota
 VI3 inn3 x3 dc 0 ac 1
 II3 0 x3 dc 0 ac 0
 XS3 vdd 0 x3 y3 out3 vcm3 vcmp3 q13 q83 0 vdd 0 vdd vdd 0 0 vdd 0 sc_int
-XCY3 y3 0 cparasitic c=5f
-XCP3 vcmp3 0 cparasitic c=5f
+XC3 vdd 0 y3 vcmp3 0 vdd d3 comparator
 L3 out3 x3 1e12
 
 * Phase 2 with Cd, Y held at VCM - 0.2 V
-BI4 0 iota4 I = 1u*(temper+273.15)/300.15
-BV4 0 ivcm4 I = 1u*(temper+273.15)/300.15
+XB4 vdd 0 ife4 iota4 ivcm4 bias
+XFC4 ife4 ife4 nr4 0 sg13_lv_nmos w=4u l=2u
+XFS4 nr4 nr4 0 0 sg13_lv_nmos w=8u l=4u ng=8
 VQ14 q1s4 0 {vq1}
 RQ14 q1s4 q14 5k
 VQ84 q8s4 0 {vq8}
@@ -64,14 +67,14 @@ XA4 vdd 0 iota4 vcm4 inn4 out4 ota
 VI4 inn4 x4 dc 0 ac 1
 II4 0 x4 dc 0 ac 0
 XS4 vdd 0 x4 y4 out4 vcm4 vcmp4 q14 q84 0 vdd vdd 0 0 vdd 0 0 0 sc_int
-XCY4 y4 0 cparasitic c=5f
-XCP4 vcmp4 0 cparasitic c=5f
+XC4 vdd 0 y4 vcmp4 0 vdd d4 comparator
 L4 out4 m4 1e12
 VS4 x4 m4 {dy}
 
 * Phase 2 with Cd, Y held at VCM + 0.2 V
-BI5 0 iota5 I = 1u*(temper+273.15)/300.15
-BV5 0 ivcm5 I = 1u*(temper+273.15)/300.15
+XB5 vdd 0 ife5 iota5 ivcm5 bias
+XFC5 ife5 ife5 nr5 0 sg13_lv_nmos w=4u l=2u
+XFS5 nr5 nr5 0 0 sg13_lv_nmos w=8u l=4u ng=8
 VQ15 q1s5 0 {vq1}
 RQ15 q1s5 q15 5k
 VQ85 q8s5 0 {vq8}
@@ -81,8 +84,7 @@ XA5 vdd 0 iota5 vcm5 inn5 out5 ota
 VI5 inn5 x5 dc 0 ac 1
 II5 0 x5 dc 0 ac 0
 XS5 vdd 0 x5 y5 out5 vcm5 vcmp5 q15 q85 0 vdd vdd 0 0 vdd 0 0 0 sc_int
-XCY5 y5 0 cparasitic c=5f
-XCP5 vcmp5 0 cparasitic c=5f
+XC5 vdd 0 y5 vcmp5 0 vdd d5 comparator
 L5 out5 m5 1e12
 VS5 m5 x5 {dy}
 
