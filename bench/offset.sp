@@ -27,6 +27,8 @@ XCMP vdd 0 y vcmp 0 vdd d comparator
 
 * Controls through kit buffers. Cycle 0 resets, then Cd and Cv alternate. The steering
 * swaps after the isolating switch opens and overlaps by 1 ns (make before break).
+* P1E starts high so that the operating point holds the OTA in unity gain. Started open,
+* the OTA sat at a rail, the reset did not finish at ss_cold and the packets moved by 2 %.
 VP1E p1e_in 0 pulse({vdd} 0 490n 1n 1n 518n 1u)
 XBP1E p1e p1e_in vdd 0 sg13g2_buf_1
 VP2 p2_in 0 pulse(0 {vdd} 500n 1n 1n 502n 1u)
@@ -53,6 +55,8 @@ XBRSTI rsti rsti_in vdd 0 sg13g2_buf_1
 .save v(y)
 
 .control
+
+* keep the packets in the constants plot, because each tran opens a plot of its own
 let cd_0 = 0
 let cv_0 = 0
 let cd_2 = 0
