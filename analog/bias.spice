@@ -10,14 +10,7 @@ xmp2 nc p VDD VDD sg13_lv_pmos w=2u l=8u $ matches xmp1
 xmc1 nc nc n1 VSS sg13_lv_nmos w=1u l=4u $ narrow, so nc sits well above n1
 xmn1 n1 n1 VSS VSS sg13_lv_nmos w=10u l=2u $ W/L 5 keeps 1 uA in weak inversion
 xmc2 p nc d2 VSS sg13_lv_nmos w=20u l=1u $ wide, holds d2 about 0.3 V above r at every corner
-xmn2a d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1, eight units give ln 8
-xmn2b d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
-xmn2c d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
-xmn2d d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
-xmn2e d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
-xmn2f d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
-xmn2g d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
-xmn2h d2 n1 r VSS sg13_lv_nmos w=10u l=2u $ unit of xmn1
+xmn2 d2 n1 r VSS sg13_lv_nmos w=80u l=2u ng=8 $ eight fingers of xmn1 give ln 8; one device, one model evaluation
 xr1 r VSS VSS rppd w=0.5u l=135u $ about 70 kohm, sets 1 uA at 27 C
 
 * outputs
