@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-# Layers (GDS layer, datatype), from the layer definitions of the SG13G2 KLayout DRC
+# Layers as (GDS layer, datatype), from the layer definitions of the SG13G2 KLayout DRC
 # deck (libs.tech/klayout/tech/drc/rule_decks/layers_def.drc)
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -23,8 +23,8 @@ METAL1 = (8, 0)
 METALN = {"Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
 TOPMETAL2 = (134, 0)
 
-# Rule values from the kit's DRC rule table (drc/rule_decks/sg13g2_tech_default.json):
-# LU_b, M1_e/M1_f, Mn_e/Mn_f and TM2_bR with their _w (width) and _cr (run) limits
+# Rule values from the kit's DRC rule table (drc/rule_decks/sg13g2_tech_default.json), keys
+# LU_b, M1_e and M1_f, Mn_e and Mn_f, TM2_bR, each with its _w (width) and _cr (run) limits
 LU_B = 20.0  # um
 
 
@@ -92,7 +92,7 @@ def region_of(layout, top, spec):
     return db.Region(top.begin_shapes_rec(index))
 
 
-# Wide-line spacing
+# wide-line spacing
 
 def wide_spacing(metal, rule, layer, dbu):
     """Gaps next to lines wider than the rule's width, with a parallel run longer than its run.
@@ -117,7 +117,7 @@ def wide_spacing(metal, rule, layer, dbu):
     return found
 
 
-# Substrate-tie distance
+# substrate-tie distance
 
 class Segments:
     """Edges of the substrate ties, for distances from many points at once."""
@@ -197,10 +197,12 @@ def farthest_point(polygon, segments, dbu, tolerance=TOLERANCE):
 
 
 def substrate_ties(layout, top):
-    """N+ areas outside a well, and contacted substrate ties, as the kit's DRC deck derives them.
+    """N+ areas outside a well, and contacted substrate ties.
 
-    N+ is Activ outside pSD and nSD:block; a tie is Activ under pSD, outside NWell and
-    PWell:block, with a contact on it.
+    N+ is Activ outside pSD and nSD:block, and a well is NWell, as in the derivations of
+    the kit's DRC deck (libs.tech/klayout/tech/drc/ihp-sg13g2.drc). A tie is Activ under
+    pSD outside NWell and PWell:block, which the deck calls ptap, and must have a contact
+    on it here, where the deck takes any ptap.
     """
     activ = region_of(layout, top, ACTIV)
     psd = region_of(layout, top, PSD)

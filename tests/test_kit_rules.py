@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import kit_rules  # noqa: E402
 
 LAYERS = {"activ": (1, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "metal1": (8, 0),
-          "metal3": (30, 0), "topmetal2": (134, 0)}
+          "metal3": (30, 0), "metal5": (67, 0), "topmetal2": (134, 0)}
 
 
 class Drawing:
@@ -175,6 +175,15 @@ class Rules(unittest.TestCase):
         violations, _ = self.run_check(drawing)
         self.assertEqual([(violation.rule, violation.layer) for violation in violations], [("Mn.e", "Metal3")])
         self.assertAlmostEqual(violations[0].value, 0.23)
+
+    def test_upper_metal_very_wide_line(self):
+        print("kit_rules: Metal5 at 0.5 um beside a 12 um line")
+        drawing = Drawing()
+        drawing.box("metal5", 0, 0, 12, 12)
+        drawing.box("metal5", 0, 12.5, 12, 13)
+        violations, _ = self.run_check(drawing)
+        self.assertEqual([(violation.rule, violation.layer, round(violation.value, 4)) for violation in violations],
+                         [("Mn.f", "Metal5", 0.5)])
 
     def test_top_metal2(self):
         print("kit_rules: TopMetal2 beside a wide line over a long run")

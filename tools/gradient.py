@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -25,7 +26,7 @@ ANGLE_STEP = 0.1  # deg
 ACTIVE_GROUPS = ("I1", "I8", "Q1", "Q8")
 DUMMY = "dummy"
 
-# Kit layers (GDS layer, datatype), from the layer definitions of the SG13G2 KLayout
+# Kit layers as (GDS layer, datatype), from the layer definitions of the SG13G2 KLayout
 # DRC deck (libs.tech/klayout/tech/drc/rule_decks/layers_def.drc)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -62,7 +63,7 @@ class Unit:
     y: float
 
 
-# Placements
+# placement files
 
 def read_placement(path):
     """Units from a text file with lines 'name group x_um y_um'; '#' starts a comment."""
@@ -101,7 +102,7 @@ def read_layout(path, cell=None):
     return read_placement(path)
 
 
-# Layout recognition
+# layout recognition
 
 def polygon_centroid(polygon):
     """Area and centroid of a klayout polygon, holes included."""
@@ -119,7 +120,6 @@ def polygon_centroid(polygon):
 
 
 def inner_point(polygon):
-    import klayout.db as db
     box = polygon.bbox()
     centre = box.center()
     if polygon.inside(centre):
@@ -154,8 +154,6 @@ def read_gds(path, cell=None):
     collector is the Activ inside the marker and its base the nSD:block there, as the
     kit's LVS deck derives them.
     """
-    import klayout.db as db
-
     path = Path(path)
     if not path.is_file():
         raise GradientError(f"{path}: no such layout")
@@ -241,7 +239,7 @@ def read_gds(path, cell=None):
 
     units = []
 
-    # PMOS units: one Activ island each
+    # find the PMOS units, one on each Activ island
     for island in pactiv.merged().each():
         island_region = db.Region(island)
         fingers = list((gates & island_region).merged().each())
@@ -253,7 +251,7 @@ def read_gds(path, cell=None):
         x, y = weighted_centre(fingers, dbu)
         units.append(Unit(f"pmos_{len(units) + 1}", pmos_group(gate_nets, side_nets, x, y), x, y))
 
-    # npn units: one TRANS marker each
+    # find the npn units, one in each TRANS marker
     for marker in markers.merged().each():
         inside = db.Region(marker)
         windows = list((emitters & inside).merged().each())
@@ -298,7 +296,7 @@ def npn_group(nets, x, y):
     raise GradientError(f"{where}: {terminals} fit no group")
 
 
-# Thermal field
+# thermal field
 
 def field_terms(power=POWER, distance=DISTANCE, angle=0.0, k=K_SILICON):
     """Gradient (K/um) and Hessian (K/um^2) at the origin of a point source on the die surface.
@@ -336,7 +334,8 @@ def group_offsets(units, gradient, hessian, origin):
 
 
 def mismatch(units, first, second, gradient, hessian, origin=None):
-    """Eq. (27.5): mean field over the first group's units less that over the second's."""
+    """Mean field over the first group's units less that over the second's, as Eq. (27.5) of the
+    reference cited at K_SILICON (Section 27.2) writes it."""
     groups = {unit.group for unit in units}
     for group in (first, second):
         if group not in groups:
@@ -347,7 +346,7 @@ def mismatch(units, first, second, gradient, hessian, origin=None):
     return values[first] - values[second]
 
 
-# Reading error
+# reading error
 
 def read_sensitivities(path):
     """Sensitivities from 'name = value' lines, as the gradient bench writes them."""
