@@ -18,8 +18,10 @@ DECK = ROOT / "bench" / "gradient.sp"
 LAYOUT = "build/layout/fe_core.gds"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
 
-# The copy of the core must sit at the operating point of the front end
-COPY_TOLERANCE = 1e-3  # V
+# Largest difference between the sensing copy and the front end. The copy's npn units draw
+# their own area mismatch in a mismatch run (10 % gives 2.5 mV of VBE), while its dVBE
+# comes from the front end's own currents.
+COPY_TOLERANCE = {"vbe_v": 10e-3, "dvbe_v": 1e-3}  # V
 SWEEP_STEP = 1.0  # K, each side of the corner's temperature
 
 
@@ -57,7 +59,7 @@ def sensitivities_of(log_text):
     }
     copies = {"vbe_v": found["q8_mid"], "dvbe_v": found["q1_high_mid"] - found["q1_low_mid"]}
     for name, copy in copies.items():
-        if abs(copy - values[name]) > COPY_TOLERANCE:
+        if abs(copy - values[name]) > COPY_TOLERANCE[name]:
             raise BenchError(f"the sensing copy's {name} {copy:.6f} V is not the front end's {values[name]:.6f} V")
     gradient.parse_sensitivities("".join(f"{name} = {value!r}\n" for name, value in values.items()))
     return values

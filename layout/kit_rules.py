@@ -98,12 +98,13 @@ def wide_spacing(metal, rule, layer, dbu):
     """Gaps next to lines wider than the rule's width, with a parallel run longer than its run.
 
     Shielding is off: with it, the copy of a wide line in the metal itself hid the gap
-    between two wide lines. Edge pairs whose markers touch form one violation.
+    between two wide lines. Edge pairs whose markers touch form one violation. Returns the
+    violations and the number of wide lines.
     """
     half = round(rule.width / 2 / dbu)
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
-        return []
+        return [], 0
     pairs = metal.separation_check(wide, round(rule.space / dbu), False, db.Metrics.Euclidian, None,
                                    round(rule.run / dbu) + 1, None, False)
     markers = [(pair.polygon(1), pair.distance() * dbu) for pair in pairs.each()]
@@ -114,7 +115,7 @@ def wide_spacing(metal, rule, layer, dbu):
         spaces = [space for marker, space in markers if not (db.Region(marker) & inside).is_empty()]
         centre = island.bbox().center()
         found.append(Violation(rule.name, layer, centre.x * dbu, centre.y * dbu, min(spaces), rule.space))
-    return found
+    return found, wide.merged().count()
 
 
 # substrate-tie distance
@@ -242,9 +243,9 @@ def check(path, cell=None):
     violations = []
     for name, _, rules in layers:
         for rule in rules:
-            found = wide_spacing(metals[name], rule, name, dbu)
+            found, lines = wide_spacing(metals[name], rule, name, dbu)
             violations += found
-            print(f"kit_rules: {rule.name} on {name}: {len(found)} violations")
+            print(f"kit_rules: {rule.name} on {name}: {lines} lines wider than {rule.width:g} um, {len(found)} violations")
     found, largest = tie_distances(layout, top)
     violations += found
     return violations, largest

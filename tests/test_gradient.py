@@ -370,6 +370,7 @@ class Bench(unittest.TestCase):
     def test_garbled_logs_fail(self):
         print("gradient bench: rejecting incomplete logs and a copy off its operating point")
         for bad in (LOG.replace("q8_span_uv = -3074.15\n", ""), LOG.replace("q8_mid = 0.628217", "q8_mid = 0.6"),
+                    LOG.replace("q1_low_mid = 0.628217", "q1_low_mid = 0.6262"),
                     LOG.replace("i1_span_ppm = 9273.82", "i1_span_ppm = ")):
             with self.assertRaises((gradient.GradientError, bench.BenchError)):
                 bench.sensitivities_of(bad)
