@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,9 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP
 # comes from the front end's own currents.
 COPY_TOLERANCE = {"vbe_v": 10e-3, "dvbe_v": 1e-3}  # V
 SWEEP_STEP = 1.0  # K, each side of the corner's temperature
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                     r"no such command", re.I)
 
 
 class BenchError(RuntimeError):
@@ -75,7 +79,7 @@ def simulate(folder, header, netlist, temperature):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
     for line in text.splitlines():
-        if line.lower().startswith("error"):
+        if FAILURE.search(line):
             raise BenchError(f"ngspice: {line.strip()} (see {log})")
     return sensitivities_of(text)
 

@@ -375,6 +375,13 @@ class Bench(unittest.TestCase):
             with self.assertRaises((gradient.GradientError, bench.BenchError)):
                 bench.sensitivities_of(bad)
 
+    def test_failure_lines_are_caught(self):
+        for line in ("Error: no such vector q8", "  ERROR: singular matrix", "doAnalyses: TRAN:  Timestep too small",
+                     "Simulation interrupted due to error!"):
+            self.assertTrue(bench.FAILURE.search(line), line)
+        for line in ("Note: Starting dynamic gmin stepping", "errors = 0", "vbe_v = 0.6"):
+            self.assertFalse(bench.FAILURE.search(line), line)
+
     def run_bench(self, environment, *arguments):
         return subprocess.run([sys.executable, str(ROOT / "bench" / "gradient.py"), *arguments],
                               capture_output=True, text=True, env=environment, cwd=ROOT)
