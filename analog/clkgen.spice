@@ -33,9 +33,9 @@ xst1 ST1N ck2 ST2N VDD VSS sg13g2_nor2_1 $ unit drive into two steering gates
 xst2 ST2N ck2b ST1N VDD VSS sg13g2_nor2_1 $ unit drive into two steering gates
 
 * Enable, re-timed at the start of phase 1
-* The flip-flop is also cleared while RUN is low early in phase 1, far from any change of RUN.
-xenrst enrstb RUN ck3 s2b VDD VSS sg13g2_nand3b_1 $ unit, static most of the time
-xen en ck3 RUN enrstb VDD VSS sg13g2_dfrbpq_1 $ smallest kit flip-flop with reset
+* RUN low clears the flip-flop at once, so the idle integrator sits in reset from power-up.
+* RUN only changes at falling CLK edges, half a cycle from the clock of the flip-flop.
+xen en ck3 RUN RUN VDD VSS sg13g2_dfrbpq_1 $ smallest kit flip-flop with reset
 xrsti RSTI RUN en VDD VSS sg13g2_nor2_1 $ unit drive into the integrator reset switch
 xrstl RSTL en VDD VSS sg13g2_inv_1 $ unit drive into the SR latch reset
 

@@ -1,6 +1,6 @@
 * Front-end steering switches
 
-.subckt fe_steer VDD I1 I8 Q1 Q8 ST1N ST2N
+.subckt fe_steer VDD VBANK I1 I8 Q1 Q8 ST1N ST2N
 
 * phase-1 configuration
 xs81 Q1 ST1N I8 VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ eight times xs18, so the drops are alike; small gate so the swap kicks Q1 little
@@ -9,5 +9,12 @@ xs18 Q8 ST1N I1 VDD sg13_lv_pmos w=1u l=0.13u $ about 25 mV at 3.9 uA and ss_col
 * phase-2 configuration
 xs11 Q1 ST2N I1 VDD sg13_lv_pmos w=1u l=0.13u $ as xs18
 xs88 Q8 ST2N I8 VDD sg13_lv_pmos w=8u l=0.13u ng=2 $ as xs81
+
+* Bank kick compensation
+* Each swap moves the I8 drains (eight bank units) and the I1 drain (one unit) 55 mV
+* apart, so the bank's gate-drain overlap pulls VBANK by about 0.15 mV, and the trim
+* DAC restores it too slowly for Q1 to settle. This off PMOS adds the overlap of seven
+* more units on the I1 side, so the charges cancel.
+xkick I1 VBANK I1 VDD sg13_lv_pmos w=52u l=0.13u ng=4 $ 52 um nulls the kick at tt and ss_cold within the charge bench's resolution
 
 .ends

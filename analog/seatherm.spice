@@ -7,7 +7,7 @@
 Xbias VDD VSS ife iota ivcm bias
 Xtrim VDD VSS ife T5 T4 T3 T2 T1 T0 vbank fe_trim
 Xcore VDD VSS vbank i1 i8 q1 q8 fe_core
-Xsteer VDD i1 i8 q1 q8 st1n st2n fe_steer
+Xsteer VDD vbank i1 i8 q1 q8 st1n st2n fe_steer
 
 * integrator and comparator
 Xvcm VDD VSS ivcm vcm vcmp vcm

@@ -39,7 +39,20 @@ Btemp tsense 0 v=temper
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
 
 .control
+* Run in 10 us pieces, so a long run shows how far it has got
+let mark = 10e-6
+stop when time > $&mark
 tran 20n 131u 0 20n
+while mark < 131e-6
+  let reached = mark*1e6
+  echo "progress: $&reached us of 131 us simulated"
+  delete all
+  let mark = mark + 10e-6
+  if mark < 131e-6
+    stop when time > $&mark
+  end
+  resume
+end
 let cycles = 128
 let half = supply/2
 

@@ -23,7 +23,7 @@ xtrim vdd 0 ife t5 t4 t3 t2 t1 t0 vbank fe_trim
 
 * bank, array and steering
 xcore vdd 0 vbank i1 i8 q1 q8 fe_core
-xsteer vdd i1 i8 q1 q8 st1n st2n fe_steer
+xsteer vdd vbank i1 i8 q1 q8 st1n st2n fe_steer
 rst1 st1n vst1 1k
 rst2 st2n vst2 1k
 vst1 vst1 0 0

@@ -28,7 +28,7 @@ xtrim vdd 0 ife t5 t4 t3 t2 t1 t0 vbank fe_trim
 xcore vdd 0 vbank i1c i8c q1 q8 fe_core
 vmi1 i1c i1 0
 vmi8 i8c i8 0
-xsteer vdd i1 i8 q1 q8 st1n st2n fe_steer
+xsteer vdd vbank i1 i8 q1 q8 st1n st2n fe_steer
 rst1 st1n vst1 1k
 rst2 st2n vst2 1k
 vst1 vst1 0 0

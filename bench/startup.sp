@@ -19,7 +19,7 @@ xvcm1 ivcm1 ivcm1 0 0 sg13_lv_nmos w=2u l=4u
 xvcmg1 0 ivcm1 0 0 sg13_lv_nmos w=10u l=4u
 xtrim1 vdd1 0 fe1 vdd1 0 0 0 0 0 vbank1 fe_trim
 xcore1 vdd1 0 vbank1 i1_1 i8_1 q1_1 q8_1 fe_core
-xsteer1 vdd1 i1_1 i8_1 q1_1 q8_1 0 vdd1 fe_steer
+xsteer1 vdd1 vbank1 i1_1 i8_1 q1_1 q8_1 0 vdd1 fe_steer
 
 * case 2: 1 ms ramp
 xbias2 vdd2 0 ife2 iota2 ivcm2 bias
@@ -30,7 +30,7 @@ xvcm2 ivcm2 ivcm2 0 0 sg13_lv_nmos w=2u l=4u
 xvcmg2 0 ivcm2 0 0 sg13_lv_nmos w=10u l=4u
 xtrim2 vdd2 0 fe2 vdd2 0 0 0 0 0 vbank2 fe_trim
 xcore2 vdd2 0 vbank2 i1_2 i8_2 q1_2 q8_2 fe_core
-xsteer2 vdd2 i1_2 i8_2 q1_2 q8_2 0 vdd2 fe_steer
+xsteer2 vdd2 vbank2 i1_2 i8_2 q1_2 q8_2 0 vdd2 fe_steer
 
 * case 3: zero state at full supply
 xbias3 vdd3 0 ife3 iota3 ivcm3 bias
@@ -41,7 +41,7 @@ xvcm3 ivcm3 ivcm3 0 0 sg13_lv_nmos w=2u l=4u
 xvcmg3 0 ivcm3 0 0 sg13_lv_nmos w=10u l=4u
 xtrim3 vdd3 0 fe3 vdd3 0 0 0 0 0 vbank3 fe_trim
 xcore3 vdd3 0 vbank3 i1_3 i8_3 q1_3 q8_3 fe_core
-xsteer3 vdd3 i1_3 i8_3 q1_3 q8_3 0 vdd3 fe_steer
+xsteer3 vdd3 vbank3 i1_3 i8_3 q1_3 q8_3 0 vdd3 fe_steer
 
 * zero-current state for case 3
 * Hold the state through .ic without uic, because the kit models drop uic node values at the first step.
