@@ -1,6 +1,6 @@
 * seatherm clock generator
 
-.subckt clkgen VDD VSS CLK RUN D P1E P2 TXD TVD TXV TVV BVS BQV ST1N ST2N STB RSTL RSTI
+.subckt clkgen VDD VSS CLK RSTN RUN D P1E P2 TXD TVD TXV TVV BVS BQV ST1N ST2N STB RSTL RSTI
 
 * Clock input buffer
 xbufclk ck0 CLK VDD VSS sg13g2_buf_2 $ x2 drive, fans out to five gates and the first delay stage
@@ -33,9 +33,11 @@ xst1 ST1N ck2 ST2N VDD VSS sg13g2_nor2_1 $ unit drive into two steering gates
 xst2 ST2N ck2b ST1N VDD VSS sg13g2_nor2_1 $ unit drive into two steering gates
 
 * Enable, re-timed at the start of phase 1
-* RUN low clears the flip-flop at once, so the idle integrator sits in reset from power-up.
-* RUN only changes at falling CLK edges, half a cycle from the clock of the flip-flop.
-xen en ck3 RUN RUN VDD VSS sg13g2_dfrbpq_1 $ smallest kit flip-flop with reset
+* The flip-flop is also cleared while RUN is low early in phase 1, far from any change of RUN.
+* RST_N clears it too, so the integrator sits in reset from power-up, before the first clock.
+xenrst enrstb RUN ck3 s2b VDD VSS sg13g2_nand3b_1 $ unit, static most of the time
+xenclr enclrb enrstb RSTN VDD VSS sg13g2_and2_1 $ unit, static most of the time
+xen en ck3 RUN enclrb VDD VSS sg13g2_dfrbpq_1 $ smallest kit flip-flop with reset
 xrsti RSTI RUN en VDD VSS sg13g2_nor2_1 $ unit drive into the integrator reset switch
 xrstl RSTL en VDD VSS sg13g2_inv_1 $ unit drive into the SR latch reset
 

@@ -17,7 +17,7 @@ Xcmp VDD VSS y vcmp stb rstl d comparator
 
 * phases
 Xclkin clkbuf CLK VDD VSS sg13g2_buf_2 $ x2 input buffer, drives clkgen and the controller bridge
-Xclk VDD VSS clkbuf run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
+Xclk VDD VSS clkbuf RST_N run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
 
 * wires between blocks
 XWQ1 q1 VSS cparasitic c=8f $ route from the array to Cd, estimated

@@ -9,12 +9,14 @@ vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 rclk clksrc clk 2k
 vrun runsrc 0 pwl(0 0 1.005u 0 1.007u {vdd} 4.005u {vdd} 4.007u 0)
 rrun runsrc run 2k
+vrstn rstnsrc 0 pwl(0 0 0.2u 0 0.202u {vdd})
+rrstn rstnsrc rstn 2k
 * D changes 30 ns into phase 1, after the steering swap at every corner and before
 * the selected plate leaves VCMP, as a decision would.
 vd dsrc 0 pwl(0 0 1.53u 0 1.532u {vdd} 2.53u {vdd} 2.532u 0 3.53u 0 3.532u {vdd} 4.53u {vdd} 4.532u 0)
 rd dsrc d 2k
 
-xdut vddc 0 clk run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
+xdut vddc 0 clk rstn run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
 
 * Loads: switch gates as in the integrator and front end, plus 5 fF of wire each
 .subckt nload g vss
@@ -114,13 +116,14 @@ let before = (time gt 0.52e-6) and (time lt 1.5e-6)
 let idle_tx = vecmax(before * ((v(txd) gt von) + (v(txv) gt von) + (v(stb) gt von)))
 meas tran stb_count_a when v(stb)=$&vh rise=3
 meas tran rsti_fall when v(rsti)=$&vh fall=1
+meas tran rsti_idle find v(rsti) at=0.4u
 meas tran rsti_rise when v(rsti)=$&vh rise=1 td=1.1u
 
 let gaps = 1
 foreach gap gap_p2e_p2_ns gap_p2_st_ns make_ns gap_st_p1_ns gap_p1e_p1_ns gap_p1_st_ns gap_st_p2_ns gap_tv_tx_ns gap_tx_tv_ns gap_bqv_bvs_ns gap_bvs_bqv_ns decide_ns
   let gaps = gaps and ($gap gt 0.1)
 end
-let order_ok = gaps and (ov_d eq 0) and (ov_v eq 0) and (ov_b eq 0) and (ov_p eq 0) and (ov_st eq 0) and (idle_tx eq 0) and (stb_fall_margin_ns gt 0) and (rsti_fall lt 1.1e-6) and (rsti_rise gt 4.5e-6) and (stb_count_a lt 3.6e-6)
+let order_ok = gaps and (ov_d eq 0) and (ov_v eq 0) and (ov_b eq 0) and (ov_p eq 0) and (ov_st eq 0) and (idle_tx eq 0) and (stb_fall_margin_ns gt 0) and (rsti_idle gt vh) and (rsti_fall lt 1.1e-6) and (rsti_rise gt 4.5e-6) and (stb_count_a lt 3.6e-6)
 print gap_p2e_p2_ns gap_p2_st_ns make_ns gap_st_p1_ns gap_p1e_p1_ns gap_p1_st_ns gap_st_p2_ns
 print stb_delay_ns decide_ns gap_tv_tx_ns gap_tx_tv_ns tx_join_ns sample_ns stb_fall_margin_ns
 print gap_bqv_bvs_ns gap_bvs_bqv_ns clk_ua order_ok

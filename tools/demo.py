@@ -7,6 +7,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from transfer import TransferError, load, reading_of_count  # noqa: E402
 
 CYCLES = 128
+EXPECTED = {"tt": "about 10 minutes", "ss_cold": "about 15 minutes", "ff_hot": "about 10 minutes"}
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -36,6 +39,22 @@ def figures(log):
     return found
 
 
+def _drain(stream, sink):
+    reader = threading.Thread(target=lambda: sink.extend(stream), daemon=True)
+    reader.start()
+    return reader
+
+
+def _show_progress(log, shown):
+    if not log.is_file():
+        return shown
+    lines = [line for line in log.read_text(errors="replace").splitlines()
+             if line.startswith("progress:")]
+    for line in lines[shown:]:
+        print(f"demo: {line[len('progress:'):].strip()}", flush=True)
+    return len(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=temperature, default=27.0, help="die temperature in C")
@@ -56,16 +75,28 @@ def main(argv=None):
         print(f"demo: {error}", file=sys.stderr)
         return 2
 
-    print(f"demo: converting at {args.temp:g} C, corner {args.corner} (15 to 25 minutes of CPU)", flush=True)
-    command = ["signoff", "sim", "signoff/seatherm.toml", "conversion",
-               "--corner", args.corner, "--at", f"temp={args.temp:g}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout + result.stderr)
-        print("demo: the conversion run failed", file=sys.stderr)
-        return 1
+    print(f"demo: converting at {args.temp:g} C, corner {args.corner}; "
+          f"expect {EXPECTED[args.corner]} of CPU", flush=True)
     log = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
            / f"{args.corner}_temp_{float(args.temp)}" / "run.log")
+    if log.is_file():
+        log.unlink()
+    command = ["signoff", "sim", "signoff/seatherm.toml", "conversion",
+               "--corner", args.corner, "--at", f"temp={args.temp:g}"]
+    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True) as process:
+        output = []
+        reader = _drain(process.stdout, output)
+        shown = 0
+        while process.poll() is None:
+            shown = _show_progress(log, shown)
+            time.sleep(5)
+        reader.join()
+        shown = _show_progress(log, shown)
+    if process.returncode != 0:
+        sys.stderr.write("".join(output))
+        print("demo: the conversion run failed", file=sys.stderr)
+        return 1
     if not log.is_file():
         print(f"demo: {log.relative_to(ROOT)} was not written", file=sys.stderr)
         return 1
