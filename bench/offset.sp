@@ -13,7 +13,7 @@ RT1 t1 0 1k
 RT0 t0 0 1k
 XTRIM vdd 0 ife t5 t4 t3 t2 t1 t0 vbank fe_trim
 XCORE vdd 0 vbank i1 i8 q1 q8 fe_core
-XSTEER vdd i1 i8 q1 q8 st1n st2n fe_steer
+XSTEER vdd vbank i1 i8 q1 q8 st1n st2n fe_steer
 XWQ1 q1 0 cparasitic c=8f
 XWQ8 q8 0 cparasitic c=8f
 XWBANK vbank 0 cparasitic c=10f
