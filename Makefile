@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TEMP ?= 27
 
-.PHONY: all rtl demo check test signoff pending transfer clean
+.PHONY: all rtl demo check test signoff pending transfer crossings clean
 
 all: rtl
 
@@ -35,6 +35,11 @@ pending:
 # Refit the transfer after a new fe_dc sweep (alpha stays at 7 units of Cd)
 transfer:
 	$(PYTHON) tools/fit_transfer.py design/fe_dc_tt.csv --alpha 7 --source "design/fe_dc_tt.csv (fe_dc bench, tt)"
+
+# Each block's shortest bench once at the crossings, outside CI; rewrites doc/crossings.rst
+JOBS ?= 4
+crossings:
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

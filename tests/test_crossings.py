@@ -1,0 +1,104 @@
+"""Crossings script tests."""
+
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import crossings  # noqa: E402
+
+LOOP = """loop fast_hot_low temp=125.0: ota_out_v=0.53452, gain_lo_db=59.5, gain_hi_db=62.999, vcmp_at_check=0.58052..0.58062
+row ota_gain_low, missed on the schematic: 59.5 dB (at least 60) at fast_hot_low temp=125.0
+row ota_gain_high, met on the schematic: 62.99868 dB (at least 60) at fast_hot_low temp=125.0
+Not a sign-off. Schematic of bias; runs in build/crossings/loop.fast_hot_low/spec
+"""
+
+ROWS = {("loop", "gain_lo_db"): ["ota_gain_low"], ("loop", "gain_hi_db"): ["ota_gain_high"]}
+
+
+def result(text, code=0):
+    return {"bench": "loop", "corner": "fast_hot_low", "code": code, "text": text,
+            "folders": ["fast_hot_low_temp_125.0"], "cpu": 4.2}
+
+
+class Parse(unittest.TestCase):
+    def test_figures(self):
+        print("crossings: reading the figures of a run")
+        runs = crossings.parse_figures(LOOP, "loop")
+        self.assertEqual(list(runs), ["fast_hot_low temp=125.0"])
+        figures = dict(runs["fast_hot_low temp=125.0"])
+        self.assertEqual(figures["gain_hi_db"], "62.999")
+        self.assertEqual(figures["vcmp_at_check"], "0.58052..0.58062")
+
+    def test_garbled_figure(self):
+        print("crossings: a figure without a value must fail")
+        with self.assertRaises(crossings.CrossingsError):
+            crossings.parse_figures("loop tt: ota_out_v=0.5, gain_lo_db\n", "loop")
+
+    def test_rows(self):
+        print("crossings: reading the row verdicts")
+        rows = crossings.parse_rows(LOOP)
+        self.assertEqual(rows["ota_gain_low"], ("missed on the schematic", "59.5", "dB", "at least 60",
+                                                "fast_hot_low temp=125.0"))
+        self.assertTrue(rows["ota_gain_high"][0].startswith("met"))
+
+
+class Table(unittest.TestCase):
+    def test_missed_row_lands_on_its_figure(self):
+        print("crossings: a missed row marks its own figure and fails the run")
+        lines, failed = crossings.lines_of(result(LOOP), ROWS)
+        self.assertTrue(failed)
+        verdicts = {line[3]: (line[5], line[6]) for line in lines}
+        self.assertEqual(verdicts["gain_lo_db"], ("ota_gain_low", "missed on the schematic"))
+        self.assertEqual(verdicts["gain_hi_db"], ("ota_gain_high", "met on the schematic"))
+        self.assertEqual(verdicts["ota_out_v"], ("", "no row"))
+        self.assertEqual(lines[0][2], "loop/fast_hot_low_temp_125.0")
+
+    def test_met_rows_pass(self):
+        print("crossings: a run whose rows are met passes")
+        text = LOOP.replace("missed on the schematic: 59.5", "met on the schematic: 61.5")
+        _, failed = crossings.lines_of(result(text), ROWS)
+        self.assertFalse(failed)
+
+    def test_failed_run(self):
+        print("crossings: a run that exits non-zero is an error")
+        lines, failed = crossings.lines_of(result("Error: timestep too small\n", code=1), ROWS)
+        self.assertTrue(failed)
+        self.assertEqual(len(lines), 1)
+        self.assertTrue(lines[0][6].startswith("error: exit 1"))
+
+    def test_silent_run(self):
+        print("crossings: a run that prints no figure is an error")
+        lines, failed = crossings.lines_of(result("Not a sign-off.\n"), ROWS)
+        self.assertTrue(failed)
+        self.assertTrue(lines[0][6].startswith("error"))
+
+
+class Configuration(unittest.TestCase):
+    def test_project_rows(self):
+        print("crossings: rows of the project's configuration by figure")
+        rows = crossings.rows_by_figure(crossings.load_config(crossings.CONFIG))
+        self.assertEqual(rows[("loop", "gain_hi_db")], ["ota_gain_high"])
+        self.assertIn("trim_step", rows[("trim", "step_c")])
+
+    def test_crossing_without_supply(self):
+        print("crossings: a crossing without its supply must fail")
+        tables = [{"corner": [{"name": "x", "process": "ss", "temp": -40, "res": "wcs", "cap": "wcs",
+                               "hbt": "wcs"}]}]
+        with self.assertRaises(crossings.CrossingsError):
+            crossings.crossings(tables)
+
+    def test_garbled_configuration(self):
+        print("crossings: a garbled configuration must fail")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "garbled.toml"
+            path.write_text("[[corner]\nname = \n")
+            with self.assertRaises(crossings.CrossingsError):
+                crossings.load_config(path)
+
+
+if __name__ == "__main__":
+    unittest.main()
