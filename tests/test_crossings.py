@@ -70,6 +70,27 @@ class Table(unittest.TestCase):
         self.assertEqual(len(lines), 1)
         self.assertTrue(lines[0][6].startswith("error: exit 1"))
 
+    def test_missed_row_exit(self):
+        print("crossings: signoff's exit 1 on a missed row is a verdict, not an error")
+        lines, failed = crossings.lines_of(result(LOOP, code=1), ROWS)
+        self.assertTrue(failed)
+        self.assertNotIn("error", " ".join(line[6] for line in lines))
+
+    def test_aborted_run(self):
+        print("crossings: an aborted simulation is an error")
+        text = ("loop tt: ngspice: doAnalyses: TRAN:  Timestep too small, tran simulation(s) aborted\n"
+                "row ota_gain_low, not measured: 1 of 1 runs gave no value\n")
+        lines, failed = crossings.lines_of(result(text, code=1), ROWS)
+        self.assertTrue(failed)
+        self.assertIn("Timestep too small", lines[0][6])
+
+    def test_exit_with_rows_met(self):
+        print("crossings: a non-zero exit with every row met is an error")
+        text = LOOP.replace("missed on the schematic: 59.5", "met on the schematic: 61.5")
+        lines, failed = crossings.lines_of(result(text, code=1), ROWS)
+        self.assertTrue(failed)
+        self.assertTrue(lines[0][6].startswith("error"))
+
     def test_silent_run(self):
         print("crossings: a run that prints no figure is an error")
         lines, failed = crossings.lines_of(result("Not a sign-off.\n"), ROWS)

@@ -135,29 +135,35 @@ def cpu_of(result):
 def lines_of(result, rows_for):
     """Table lines of one run: every figure, its row and the row's verdict."""
     bench, corner = result["bench"], result["corner"]
-    run_name = "/".join([bench] + result["folders"][:1]) or bench
+    run_name = "/".join([bench] + result["folders"][:1])
+
+    def error(message):
+        return [[bench, corner, run_name, "", "", "", f"error: {message[:160]}"]], True
+
+    verdicts = parse_rows(result["text"])
     try:
         runs = parse_figures(result["text"], bench)
-        verdicts = parse_rows(result["text"])
-    except CrossingsError as error:
-        return [[bench, corner, run_name, "", "", "", f"error: {error}"]], True
-    if result["code"] != 0 or not runs:
-        last = [line for line in result["text"].splitlines() if line.strip()][-1:] or ["no output"]
-        return [[bench, corner, run_name, "", "", "", f"error: exit {result['code']}, {last[0][:120]}"]], True
-    lines, failed = [], False
+    except CrossingsError:
+        runs = {}
+    if not runs:
+        said = [line for line in result["text"].splitlines() if line.startswith(bench + " ")]
+        last = [line for line in result["text"].splitlines() if line.strip()][-1:]
+        return error(f"exit {result['code']}, " + (said or last or ["no output"])[0])
+    missed = [row for row, verdict in verdicts.items() if not verdict[0].startswith("met")]
+    if result["code"] != 0 and not missed:
+        return error(f"exit {result['code']} with every row met")
+
+    lines = []
     for where, figures in runs.items():
         for name, value in figures:
-            names = rows_for.get((bench, name), [])
-            judged = [row for row in names if row in verdicts]
-            status = "; ".join(f"{verdicts[row][0]}" for row in judged) or "no row"
-            failed |= any(not verdicts[row][0].startswith("met") for row in judged)
+            judged = [row for row in rows_for.get((bench, name), []) if row in verdicts]
+            status = "; ".join(verdicts[row][0] for row in judged) or "no row"
             lines.append([bench, corner, run_name, name, value, ", ".join(judged), status])
     printed = {row for line in lines for row in line[5].split(", ") if row}
     for row, verdict in verdicts.items():
         if row not in printed:
-            failed |= not verdict[0].startswith("met")
             lines.append([bench, corner, run_name, "", verdict[1], row, verdict[0]])
-    return lines, failed
+    return lines, bool(missed)
 
 
 def rst_table(header, rows, widths):
