@@ -19,9 +19,20 @@ Not a sign-off. Schematic of bias; runs in build/crossings/loop.fast_hot_low/spe
 ROWS = {("loop", "gain_lo_db"): ["ota_gain_low"], ("loop", "gain_hi_db"): ["ota_gain_high"]}
 
 
-def result(text, code=0):
+LOG = """Circuit: loop
+gain_lo_db          =  5.950000e+01
+gain_hi_db          =  6.299868e+01
+ota_out_v = 0.53452
+pm_p1_deg = 70.1
+pm_p1_deg = 69.5
+xv1.vcm = 0.5
+sweep = none
+"""
+
+
+def result(text, code=0, log=LOG):
     return {"bench": "loop", "corner": "fast_hot_low", "code": code, "text": text,
-            "folders": ["fast_hot_low_temp_125.0"], "cpu": 4.2}
+            "folders": ["fast_hot_low_temp_125.0"], "logs": {"fast_hot_low_temp_125.0": log}, "cpu": 4.2}
 
 
 class Parse(unittest.TestCase):
@@ -38,6 +49,14 @@ class Parse(unittest.TestCase):
         with self.assertRaises(crossings.CrossingsError):
             crossings.parse_figures("loop tt: ota_out_v=0.5, gain_lo_db\n", "loop")
 
+    def test_log_figures(self):
+        print("crossings: listing the numbers that a run printed")
+        figures = crossings.log_figures(LOG)
+        self.assertEqual(figures["ota_out_v"], "0.53452")
+        self.assertEqual(figures["pm_p1_deg"], "69.5..70.1")
+        self.assertEqual(figures["vcm"], "0.5")
+        self.assertNotIn("sweep", figures)
+
     def test_rows(self):
         print("crossings: reading the row verdicts")
         rows = crossings.parse_rows(LOOP)
@@ -53,6 +72,7 @@ class Table(unittest.TestCase):
         self.assertTrue(failed)
         verdicts = {line[3]: (line[5], line[6]) for line in lines}
         self.assertEqual(verdicts["gain_lo_db"], ("ota_gain_low", "missed on the schematic"))
+        self.assertEqual({line[3]: line[4] for line in lines}["gain_lo_db"], "59.5")
         self.assertEqual(verdicts["gain_hi_db"], ("ota_gain_high", "met on the schematic"))
         self.assertEqual(verdicts["ota_out_v"], ("", "no row"))
         self.assertEqual(lines[0][2], "loop/fast_hot_low_temp_125.0")
@@ -90,6 +110,12 @@ class Table(unittest.TestCase):
         lines, failed = crossings.lines_of(result(text, code=1), ROWS)
         self.assertTrue(failed)
         self.assertTrue(lines[0][6].startswith("error"))
+
+    def test_empty_log(self):
+        print("crossings: a run whose log holds no figure is an error")
+        lines, failed = crossings.lines_of(result(LOOP, log="Circuit: loop\n"), ROWS)
+        self.assertTrue(failed)
+        self.assertIn("printed no figure", lines[0][6])
 
     def test_silent_run(self):
         print("crossings: a run that prints no figure is an error")

@@ -31,6 +31,7 @@ BENCHES = [
 ]
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+PRINTED = re.compile(r"^\s*(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ROW_VALUE = re.compile(r"^(\S+)(?: (\S+))? \(([^)]*)\) at ([^;]+)")
 
 
@@ -92,6 +93,28 @@ def parse_figures(text, bench):
     return runs
 
 
+def log_figures(text):
+    """Numbers that a run printed as "name = value", repeats shown as a range."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        try:
+            number = float(match[2])
+        except ValueError:
+            continue
+        found.setdefault(match[1], []).append((number, match[2]))
+    shown = {}
+    for name, values in found.items():
+        numbers = [number for number, _ in values]
+        if len(set(numbers)) == 1:
+            shown[name] = values[-1][1]
+        else:
+            shown[name] = f"{min(numbers):.6g}..{max(numbers):.6g}"
+    return shown
+
+
 def parse_rows(text):
     """Row verdicts that signoff sim printed, as {row: (status, value, unit, limit, where)}."""
     rows = {}
@@ -124,8 +147,12 @@ def run(bench, corner, own_temp):
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "sim.log").write_text(text)
     folders = sorted(p.name for p in (ROOT / out / "spec" / bench).glob("*") if p.is_dir())
+    logs = {}
+    for folder in folders:
+        log = ROOT / out / "spec" / bench / folder / "run.log"
+        logs[folder] = log.read_text(errors="replace") if log.exists() else ""
     return {"bench": bench, "corner": corner["name"], "code": process.returncode, "text": text,
-            "folders": folders, "cpu": cpu}
+            "folders": folders, "logs": logs, "cpu": cpu}
 
 
 def cpu_of(result):
@@ -153,12 +180,18 @@ def lines_of(result, rows_for):
     if result["code"] != 0 and not missed:
         return error(f"exit {result['code']} with every row met")
 
+    if not result["folders"]:
+        return error(f"exit {result['code']}, no run folder")
     lines = []
-    for where, figures in runs.items():
-        for name, value in figures:
-            judged = [row for row in rows_for.get((bench, name), []) if row in verdicts]
+    for folder in result["folders"]:
+        figures = log_figures(result["logs"].get(folder, ""))
+        if not figures:
+            return error(f"{bench}/{folder} printed no figure")
+        for name, value in figures.items():
+            judged = [row for row in rows_for.get((bench, name.lower()), []) if row in verdicts]
+            value = verdicts[judged[0]][1] if judged else value
             status = "; ".join(verdicts[row][0] for row in judged) or "no row"
-            lines.append([bench, corner, run_name, name, value, ", ".join(judged), status])
+            lines.append([bench, corner, f"{bench}/{folder}", name, value, ", ".join(judged), status])
     printed = {row for line in lines for row in line[5].split(", ") if row}
     for row, verdict in verdicts.items():
         if row not in printed:
@@ -177,12 +210,16 @@ def csv_line(cells):
 
 
 def write_doc(corners, results, rows_for, doc):
-    table, failures, cpu_rows = [], 0, []
+    table, failures, cpu_rows, failed_runs = [], 0, [], []
     for result in results:
         lines, failed = lines_of(result, rows_for)
         table += lines
         failures += failed
         cpu_rows.append([result["bench"], result["corner"], cpu_of(result)])
+        if failed:
+            why = sorted({f"{line[5]} {line[6]}".strip() for line in lines
+                          if line[6] != "no row" and not line[6].startswith("met")})
+            failed_runs.append(f"- {result['bench']} at {result['corner']}: {'; '.join(why)}")
     text = [
         "Crossings",
         "=========",
@@ -211,6 +248,8 @@ def write_doc(corners, results, rows_for, doc):
                       [20, 10, 20, 10, 15])
     text += ["", "Results", "-------", "",
              f"{len(results)} runs, {failures} with a failed run or a missed row.", ""]
+    if failed_runs:
+        text += ["These runs failed or missed a row:", ""] + failed_runs + [""]
     text += rst_table(["Bench", "Crossing", "Run", "Figure", "Value", "Row", "Verdict"], table,
                       [10, 12, 22, 18, 14, 14, 14])
     text += ["", "CPU time", "--------", "",
@@ -252,7 +291,7 @@ def main(argv=None):
 
     def one(job):
         result = run(*job)
-        state = "ran" if result["code"] == 0 else f"failed (exit {result['code']})"
+        state = "ran" if result["code"] == 0 else f"ran, signoff exit {result['code']}"
         print(f"crossings: {result['bench']} at {result['corner']} {state}, {cpu_of(result)} s CPU", flush=True)
         return result
 
