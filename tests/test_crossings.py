@@ -124,6 +124,13 @@ class Table(unittest.TestCase):
         self.assertTrue(lines[0][6].startswith("error"))
 
 
+class Markup(unittest.TestCase):
+    def test_run_name_is_no_link(self):
+        print("crossings: underscores and stars are written as plain text")
+        self.assertEqual(crossings.escape("loop/slow_cold_temp_-40.0"), "loop/slow\\_cold\\_temp\\_-40.0")
+        self.assertEqual(crossings.csv_line(['a "b" *c*']), '"a ""b"" \\*c\\*"')
+
+
 class Configuration(unittest.TestCase):
     def test_project_rows(self):
         print("crossings: rows of the project's configuration by figure")

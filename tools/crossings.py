@@ -206,7 +206,12 @@ def rst_table(header, rows, widths):
 
 
 def csv_line(cells):
-    return ", ".join('"' + str(cell).replace('"', '""') + '"' for cell in cells)
+    return ", ".join('"' + escape(str(cell)).replace('"', '""') + '"' for cell in cells)
+
+
+def escape(text):
+    """Inline markup characters as plain text, so that a run name such as a_temp_-40 is no link."""
+    return re.sub(r"([\\_*`|])", r"\\\1", text)
 
 
 def write_doc(corners, results, rows_for, doc):
