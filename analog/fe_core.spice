@@ -64,10 +64,4 @@ xqd14 VSS VSS VSS VSS npn13G2 Nx=4 selft=0 $ dummy, as xq1
 xqd15 VSS VSS VSS VSS npn13G2 Nx=4 selft=0 $ dummy, as xq1
 xqd16 VSS VSS VSS VSS npn13G2 Nx=4 selft=0 $ dummy, as xq1
 
-* wire loads
-xcq1 Q1 VSS cparasitic c=10f $ array to steering and Cd, estimated
-xcq8 Q8 VSS cparasitic c=10f $ array to steering and Cv, estimated
-xci1 I1 VSS cparasitic c=5f $ bank to steering, estimated
-xci8 I8 VSS cparasitic c=5f $ bank to steering, estimated
-
 .ends
