@@ -1,4 +1,7 @@
 dVBE of one mismatch sample
+.include analog/bias.spice
+.include analog/fe_trim.spice
+.include analog/fe_steer.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
