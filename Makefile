@@ -6,8 +6,9 @@ TEMP ?= 27
 all: rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
-demo: rtl
+demo: rtl extract
 	$(PYTHON) tools/demo.py --temp $(TEMP)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,7 +20,8 @@ test: rtl
 	$(MAKE) ctrl-test
 
 # Run every configuration whole, then show what stays open
-signoff: rtl
+# Both configurations simulate build/extracted/fe_core_selft0.spice, which extract writes
+signoff: rtl extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
