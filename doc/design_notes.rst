@@ -71,15 +71,22 @@ Looser tolerances for the long conversion
    reltol = 1e-4 with gear integration and a 20 ns maximum step, and the CPU target
    of about 5 minutes for 128 cycles is not met (see the README).
 
-Sampled dVBE 0.05 % below its DC value (row cd_charge_error, first attempt)
-   The charge bench at tt samples Q1 at 55.049 mV of step against 55.076 mV of DC
-   dVBE, where the row allows 0.01 %. The steering is not the cause: it starts 8 ns
-   after the isolating switch is off. Q1 is still creeping towards both of its DC
-   levels at the sampling instants, by about 13 uV each, with a tail of a few
-   hundred ns. The likely source is VBANK: about 9.5 pF of bank and reference gates,
-   kicked at every swap through the gate-drain overlap of the bank units whose
-   drains move by dVBE, and restored only by the small gm of the trim reference.
-   A faster or better decoupled VBANK driver is the next attempt.
+Sampled dVBE 0.05 % below its DC value (row cd_charge_error)
+   The charge bench at tt sampled Q1 at 55.049 mV of step against 55.076 mV of DC
+   dVBE, where the row allows 0.01 %, and the three corners read 0.033 to 0.071 %.
+   The steering was not the cause: it starts 8 ns after the isolating switch is
+   off. A trace of VBANK in a copy of the charge deck showed the cause. Every swap
+   moves the I1 drain (one bank unit) and the I8 drains (eight units) 55 mV apart,
+   so the bank's gate-drain overlap pulls VBANK by 0.15 mV, and the trim DAC's
+   diode restores its 9.5 pF with a time constant near 1 us. VBANK therefore rode
+   a sawtooth, and Q1 sat 12 to 14 uV away from both DC levels at the sampling
+   instants. An off PMOS in fe_steer (``xkick``), source and drain on I1 and gate
+   on VBANK, now adds the overlap of the seven missing units on the I1 side. Its
+   width was swept in the charge deck: 35, 45 and 50 um gave 0.015, 0.0044 and
+   0.0016 % at tt, and 40 and 56 um gave 0.022 and 0.012 % at ss_cold. At 52 um
+   the row reads 0.0038, 0.0071 and 0.0034 % at tt, ss_cold and ff_hot
+   (``signoff sim`` of the charge bench, schematic). The remainder at ss_cold
+   moves by about 6 uV from cycle to cycle with the Cd and Cv pattern.
 
 Cv short of charge at ss_cold
    A 128-cycle conversion at ss_cold and -40 C counted 40 where tt counts 37, and
@@ -137,3 +144,34 @@ Comparator kickback
    Inputs of 2 um by 0.26 um kicked Y by 19 mV during evaluation. Inputs of 1 um by
    0.13 um kick 7.6 mV, and the reset returns the charge, so Y moves by 5.9 uV at
    most across one comparison.
+
+Idle integrator kicked above VDD before START
+   Before START, Y sat at 1.08 V and was kicked to 1.285 V at the first CLK edge.
+   EN comes from a flip-flop that RUN clears only early in phase 1, so before the
+   first clock edge its state is whatever the operating point found, and the
+   conversion deck found EN high: the integrator ran open, with no reset and no
+   clock. Clearing the flip-flop on RUN low at any time held the integrator in
+   reset, but brought back the race of the first cut, in which TXV and TVV overlap
+   when RUN falls at the end of a conversion (the clkgen bench failed
+   ``clock_order``). RST_N now clears the flip-flop as well, through an AND gate
+   with the phase-1 clear. Y then stays within 9 mV of VCM from power-up until the
+   first cycle (a 4 us run of the conversion deck at tt), and the clkgen bench
+   checks that RSTI is high before the first clock edge.
+
+Conversion time bound by Newton iterations
+   A 16 us piece of the conversion deck at ss_cold, -40 C took 152 s of CPU, with
+   21100 time points and 75700 Newton iterations. ``set xtrtol=7`` (ngspice lowers
+   trtol to 1 when XSPICE devices are present) halved the time points, but the
+   iterations fell only to 53743, because each time point near an edge then took
+   more of them: 117 s. A trtol of 20 cut the time points to 7202 and left the
+   iterations at 53682, and a trtol of 50 stopped at a steering swap (timestep too
+   small on Q1). ``itl4 = 40`` changed nothing, so no time point was rejected for
+   want of iterations. ``reltol = 1e-3`` lost the operating point at ss_cold, KLU
+   did not run with the XSPICE devices, ``abstol = 1e-10`` saved 2 %, and trapezoidal
+   integration saved 8 % with more ringing in the per-cycle charge, so neither was
+   kept. The iterations cluster at the edges: per cycle about 1000 in the strobe
+   and decision window, 1000 at the rising CLK edge and 1200 at the falling edge and
+   the strobe chain's reset, against 130 in the settled parts of both phases.
+   Merging the static unit devices of the trim DAC and the bias pair into
+   multi-finger devices of the same area (44 fewer PSP instances) saved only 3 %,
+   so the cost per iteration lies in the devices that switch.
