@@ -39,8 +39,9 @@ transfer:
 	$(PYTHON) tools/fit_transfer.py design/fe_dc_tt.csv --alpha 7 --source "design/fe_dc_tt.csv (fe_dc bench, tt)"
 
 # Each block's shortest bench once at the crossings, outside CI; rewrites doc/crossings.rst
+# The front-end benches simulate the extracted core, which extract writes
 JOBS ?= 4
-crossings:
+crossings: extract
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 clean:
