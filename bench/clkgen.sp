@@ -15,6 +15,13 @@ rrstn rstnsrc rstn 2k
 * the selected plate leaves VCMP, as a decision would.
 vd dsrc 0 pwl(0 0 1.53u 0 1.532u {vdd} 2.53u {vdd} 2.532u 0 3.53u 0 3.532u {vdd} 4.53u {vdd} 4.532u 0)
 rd dsrc d 2k
+* 5 fF of wire on each input, as on the outputs. Without it RUN was a 2 kohm node with
+* only gate load, and gear stopped on it at ss with bcs passives, 1.14 V, -40 C
+* ("Timestep too small", trouble with node run, 1.51 us), a numerical stop.
+xcwclk clk 0 cparasitic c=5f
+xcwrun run 0 cparasitic c=5f
+xcwrstn rstn 0 cparasitic c=5f
+xcwd d 0 cparasitic c=5f
 
 xdut vddc 0 clk rstn run d p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti clkgen
 

@@ -88,6 +88,30 @@ Sampled dVBE 0.05 % below its DC value (row cd_charge_error)
    (``signoff sim`` of the charge bench, schematic). The remainder at ss_cold
    moves by about 6 uV from cycle to cycle with the Cd and Cv pattern.
 
+Kick compensation leaking into I1 at 125 C (row trim_code_dvbe)
+   With ``xkick`` on I1, dvbe_codes read 0.97 % at ff_hot, 125 C, against 0.5 %,
+   and the crossings run missed the row at all six crossings. The off PMOS's p+
+   source and drain leak a few nA into the n-well at 125 C, and on I1 that current
+   is lost from the one-unit branch, which moves dVBE most at the lowest trim code.
+   Q8 moves with I1 at every swap (both rise or fall by VT ln 8), so ``xkick`` now
+   sits on Q8, where the leak is a small part of eight units' current:
+   trim_code_dvbe is back to 0.39 %. On the extracted core, which adds the drawn
+   wiring (VBANK 138 fF, Q8 54 fF), the width that nulls the kick moved: on Q8,
+   52 um read 0.021 %, 0.023 % and 0.021 % (tt, ss_cold, ff_hot), 35 um 0.0013 %
+   at tt, 34 um 0.012 % at ss_cold the other way, and no compensation -0.043 % at
+   tt. At 38 um the row reads 0.0036, 0.0059 and 0.0051 % (``signoff sim`` of the
+   charge bench on the extracted core), which is the second attempt that the row
+   asked for, at its cause.
+
+Clock generator stopped on RUN at one crossing
+   At ss MOS with bcs passives, 1.14 V and -40 C, the clkgen bench stopped at
+   1.51 us with "Timestep too small", trouble with node run, while CK3 rose and
+   clocked the EN flip-flop. RUN was a 2 kohm node with only gate load. With trap
+   integration, with gmin at 1e-15, with 200 ohm in place of 2 kohm or with 5 fF on
+   RUN the same run passed with the same timing, so the stop was numerical, not a
+   fault of the cell. The bench now puts 5 fF of wire on each input as on each
+   output, and clock_order holds at tt, ss_cold, ff_hot and that crossing.
+
 Cv short of charge at ss_cold
    A 128-cycle conversion at ss_cold and -40 C counted 40 where tt counts 37, and
    read 15.6 C high. The NMOS switch that puts Cv's bottom plate on Q8 had 0.41 V of
