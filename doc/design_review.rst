@@ -52,26 +52,29 @@ First review
      - serious
      - Steering is driven from the late phases and swaps only inside the gaps.
      - ``charge`` bench: the Q1 step that Cd samples against the DC dVBE of the
-       same run (project row ``cd_charge_error``, max 0.01 %, not met yet and
-       pending) and the time from the isolating switch to the steering (project
-       row ``steering_order``).
+       same run (project row ``cd_charge_error``, max 0.01 %, met on the
+       extracted core after the VBANK kick compensation) and the time from the
+       isolating switch to the steering (project row ``steering_order``).
      - yes
    * - R5
      - With both top plates on X through phase 1 the unselected capacitor leaves
        with about 2 fC; with them at VCM the OTA offset is not cancelled.
      - serious
      - Only the capacitor selected for the coming phase 2 meets X, in both phases.
-     - A run with the input pair unbalanced by 2 mV (a patch on a copy) must move a
-       1024-cycle count by at most 1.
-     - pending
+     - ``offset`` bench: 2 mV in series with the OTA's non-inverting input, the
+       Cd and Cv charge per cycle against the run without it (project row
+       ``offset_charge_shift``, max 0.05 %, where a count in 1024 cycles is
+       0.1 %, at every corner and at the six crossings).
+     - yes
    * - R6
      - A VCM that tracks VGS falls to 0.23 to 0.30 V at 125 C, where the folded
        cascode has -3.6 to +19 dB of gain at Y = VCM - 0.2 V.
      - serious
      - VCM near 0.55 V within +-50 mV; at least 60 dB over VCM +- 0.2 V.
      - ``loop`` bench: DC gain at Y = VCM +- 0.2 V (project rows ``ota_gain_low``
-       and ``ota_gain_high``, min 60 dB, at -40 and 125 C at every corner; the
-       high side misses at ss models and 125 C and is pending).
+       and ``ota_gain_high``, min 60 dB, at -40 and 125 C at every corner, with
+       the OTA and VCM biased from the ``bias`` cell and Y loaded by the
+       comparator).
      - yes
    * - R7
      - A core without a start-up branch starts alone at tt, but stays at 7 pA at
@@ -88,8 +91,10 @@ First review
        and PMOS steering switches leak into Q1.
      - moderate
      - NMOS switches on X and Y, a leakage line in the error budget.
-     - ``conversion`` at ff_hot and 125 C (row ``conversion_corners``); the model
-       run is pending.
+     - ``conversion`` at ff_hot and 125 C (row ``conversion_corners``), and
+       ``dvbe_codes`` at 125 C (row ``trim_code_dvbe``), which caught the p+
+       leak of the kick compensation on I1 (design notes); the model run is
+       pending.
      - partly
    * - R9
      - The error budget left out half a trim step and the random terms of the bank
@@ -103,9 +108,10 @@ First review
      - Chains of delay cells made one cycle cost 28 s of CPU.
      - moderate
      - Gaps from one slow node each.
-     - CPU time of a 16-cycle and a 128-cycle conversion at ss_cold, recorded in
-       the README.
-     - yes
+     - CPU time, time points and Newton iterations of a 128-cycle conversion at
+       ss_cold and -40 C before and after, in the README; the 300 s target is
+       not met and stands as ``conversion_cpu`` in ``signoff/pending``.
+     - partly
    * - R11
      - The controller draws no current in d_cosim, so the power row misses it.
      - moderate
@@ -145,7 +151,9 @@ First review
      - moderate
      - I8 switches eight times the I1 switches; the model takes the error from
        block runs.
-     - ``dvbe`` at every corner; ``model_error`` is pending.
+     - ``dvbe`` at every corner on the extracted core, ``core_dvbe_spread`` over
+       30 mismatch samples in ``signoff/fe_core.toml``, and ``dvbe_codes`` at the
+       end codes; ``model_error`` is pending.
      - partly
    * - R16
      - A plain beta multiplier moves by 3.3 % over the supply range, 0.22 C of the
@@ -221,4 +229,119 @@ Second review
        high starts or restarts; START must be held across one falling edge.
      - ``tests/ctrl``: held START, a START pulse during a conversion and a pulse
        too short to be seen.
+     - yes
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - T1
+     - signoff writes each extracted npn13G2 back with ``nx`` alone, so the
+       schematic's ``selft=0`` is lost, the conversions at -40 and 125 C may
+       stop again, and the model would add self-heating a second time.
+     - serious
+     - The benches simulate the project's copy of signoff's extraction with
+       ``selft=0`` added on each npn13G2 (``tools/extracted_selft.py``), listed
+       in ``signoff/pending`` as ``fe_core_selft_extraction``.
+     - ``tests/test_extracted_selft.py`` (only ``selft=0`` differs), and a
+       128-cycle conversion at ss_cold and -40 C on the extracted core (README).
+       The model's statement of which runs carry self-heating is pending.
+     - partly
+   * - T2
+     - The CI budget counted only the transistor decks, not the model's block
+       runs nor a model fault aimed at a conversion row.
+     - serious
+     - The 300 s of a conversion point includes its block runs; the model fault
+       aims at ``trimmed_error``; the README keeps a CPU table of every bench.
+     - The README's CPU table, taken from the CI log, and the CI time on 8
+       cores. The model's block runs are not built yet.
+     - partly
+   * - T3
+     - A trim search on VBE alone lands up to 1.5 trim steps off, because dVBE
+       moves by up to 0.39 % with the code.
+     - moderate
+     - A trim table from VBE and dVBE at every code through the fixed transfer,
+       held to a fresh typical run.
+     - A known-answer case whose dVBE rises by 0.4 % towards code 63.
+     - pending
+   * - T4
+     - A reading beyond the trim range would crash the search, so a model fault
+       could not be caught as a figure.
+     - moderate
+     - Such a reading takes the end code; the bench prints ``error_c`` and a flag
+       and exits 0.
+     - Known-answer cases beyond code 63 and below code 0.
+     - pending
+   * - T5
+     - Packets at -40, 30 and 125 C interpolated linearly overstate the leakage
+       by about 0.1 C between 80 and 115 C.
+     - minor
+     - Packet runs every 20 C or less above 60 C, or an exponential fit through
+       the hot points.
+     - The packet table of ``model_error``.
+     - pending
+
+Findings from the first landing
+-------------------------------
+
+These come from reading the first landing of the transistor design, its benches
+and its CI log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - A 128-cycle conversion at ss_cold took 1558 s of CPU against about 300 s,
+       and CI took 43 minutes on 8 cores with a third of the specification
+       built, too long for a 2-core machine.
+     - serious
+     - ``set xtrtol=7`` (ngspice lowered trtol to 1 for the whole circuit because
+       of d_cosim), static unit devices merged into multi-finger devices; each
+       change held to the ``charge`` and ``integrator`` benches.
+     - The README's before and after figures of one 128-cycle conversion at
+       ss_cold and -40 C. The 300 s target is not met (``conversion_cpu`` in
+       ``signoff/pending``).
+     - partly
+   * - L2
+     - The ``loop`` bench biased the OTA and VCM from ideal PTAT sources and
+       loaded Y with 5 fF, so its margins did not follow the rppd corner of the
+       bias.
+     - moderate
+     - Each copy has its own ``bias`` cell with the trim DAC's load on IFE and the
+       comparator on Y.
+     - ``loop`` bench (rows ``integrator_phase_margin``, ``ota_gain_low``,
+       ``ota_gain_high``).
+     - yes
+   * - L3
+     - Before START the integrator ran open with EN high from the operating point,
+       and Y was kicked from 1.08 V to 1.285 V, above VDD, at the first CLK edge.
+     - moderate
+     - RST_N clears the EN flip-flop as well as the early phase-1 clear, so the
+       integrator sits in reset from power-up.
+     - ``clkgen`` bench: RSTI high before the first clock edge, inside
+       ``clock_order``.
+     - yes
+   * - L4
+     - The three sign-off corners never put slow transistors with cold and low
+       supply against fast passives, or fast transistors with hot and low
+       supply.
+     - moderate
+     - Each block's shortest bench at six crossings, outside CI.
+     - ``make crossings``, table in ``doc/crossings.rst``.
      - yes

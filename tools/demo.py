@@ -107,7 +107,7 @@ def main(argv=None):
     count = int(found["count"])
     print(f"COUNT = {count} of {CYCLES} cycles")
     print(f"reading = {reading_of_count(count, CYCLES, constants):.2f} C "
-          f"(die at {args.temp:g} C, schematic, transistor level)")
+          f"(die at {args.temp:g} C, transistor level, front-end core from its extracted layout)")
     return 0
 
 
