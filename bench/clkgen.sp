@@ -4,11 +4,14 @@ seatherm clock generator timing
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* Clock, RUN and D through source resistors
+* Clock, RSTN and D through source resistors; RUN from a kit buffer
 vclk clksrc 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 rclk clksrc clk 2k
 vrun runsrc 0 pwl(0 0 1.005u 0 1.007u {vdd} 4.005u {vdd} 4.007u 0)
-rrun runsrc run 2k
+* RUN from a kit buffer, as in the top (Xrun). Through 2 kohm alone gear stopped on it
+* at ff with wcs passives, 1.14 V, 125 C ("Timestep too small", trouble with node run,
+* 4.04 us) even with the 5 fF below, a numerical stop.
+xbrun run runsrc vdd 0 sg13g2_buf_1
 vrstn rstnsrc 0 pwl(0 0 0.2u 0 0.202u {vdd})
 rrstn rstnsrc rstn 2k
 * D changes 30 ns into phase 1, after the steering swap at every corner and before

@@ -111,6 +111,25 @@ Clock generator stopped on RUN at one crossing
    RUN the same run passed with the same timing, so the stop was numerical, not a
    fault of the cell. The bench now puts 5 fF of wire on each input as on each
    output, and clock_order holds at tt, ss_cold, ff_hot and that crossing.
+   The crossings run of issue 6 stopped it again in the same way at ff MOS with
+   wcs passives, 1.14 V and 125 C (4.04 us, after RUN fell), with the 5 fF in place.
+   20 fF more or a kit buffer on RUN each let it pass with the same timing. RUN now
+   comes from sg13g2_buf_1, as in the top (Xrun), and clock_order holds at that
+   crossing, ss_bcs_cold, slow_cold and fast_hot_low (one clkgen run at each).
+
+Enable flip-flop flipped in one time step with trtol 7
+   The crossings run of issue 6 stopped the charge bench at ff MOS with wcs
+   passives, 1.14 V and -40 C: "phase edges out of order", because TXD rose at
+   2.519 us, half a cycle early. EN, the clkgen flip-flop that re-times RUN, rose
+   while its clock CK3 was still high: in one accepted step of 0.24 ns the master
+   latch went from 1.14 V to 0.24 V with its transmission gate off and nothing
+   driving it. With ``xtrtol`` at 3 or at 1 the same deck held the latch, EN rose at
+   the next CK3 edge, and the charge error came out at 0.00378 % both times, so the
+   flip was numerical, allowed by the looser truncation-error test of trtol 7.
+   ``xtrtol`` is now 3 in ``[spice]`` of ``signoff/seatherm.toml``. On 12 us of the
+   conversion deck at ss_cold, -40 C, trtol 7, 3 and 1 took 7768, 10491 and 15574
+   time points, 39694, 45199 and 56773 Newton iterations, and 168, 193 and 227 s
+   of CPU (three runs side by side, with other runs on the machine).
 
 Cv short of charge at ss_cold
    A 128-cycle conversion at ss_cold and -40 C counted 40 where tt counts 37, and
@@ -199,3 +218,14 @@ Conversion time bound by Newton iterations
    Merging the static unit devices of the trim DAC and the bias pair into
    multi-finger devices of the same area (44 fewer PSP instances) saved only 3 %,
    so the cost per iteration lies in the devices that switch.
+
+Cd charge error at ss MOS with bcs passives and 125 C
+   The crossings run of issue 6 found cd_charge_error at 0.0214 % at ss MOS with
+   bcs passives, 1.14 V and 125 C, against 0.01 %, while the three corners and the
+   five other crossings hold 0.0059 % or less. The sampled dVBE comes out high.
+   A sweep of the kick-compensation PMOS on Q8 at that crossing (charge bench,
+   one run a width) gave -0.021 % without it, +0.013 % at 30 um, +0.021 % at 38 um
+   and +0.030 % at 46 um, so the crossing wants about 19 um where ss_cold wants
+   38 um or more. A fixed overlap capacitance cannot follow how fast VBANK recovers
+   at each corner; the fix must come from VBANK itself. Not fixed yet: listed as
+   crossing_cd_charge_error in signoff/pending.

@@ -311,9 +311,10 @@ and its CI log.
        and CI took 43 minutes on 8 cores with a third of the specification
        built, too long for a 2-core machine.
      - serious
-     - ``set xtrtol=7`` (ngspice lowered trtol to 1 for the whole circuit because
-       of d_cosim), static unit devices merged into multi-finger devices; each
-       change held to the ``charge`` and ``integrator`` benches.
+     - ``set xtrtol=3`` (ngspice lowered trtol to 1 for the whole circuit because
+       of d_cosim; at 7 a latch flipped in one time step at one crossing), static
+       unit devices merged into multi-finger devices; each change held to the
+       ``charge`` and ``integrator`` benches.
      - The README's before and after figures of one 128-cycle conversion at
        ss_cold and -40 C. The 300 s target is not met (``conversion_cpu`` in
        ``signoff/pending``).
@@ -343,5 +344,7 @@ and its CI log.
        supply.
      - moderate
      - Each block's shortest bench at six crossings, outside CI.
-     - ``make crossings``, table in ``doc/crossings.rst``.
+     - ``make crossings``, table in ``doc/crossings.rst``. One row is missed
+       there: ``cd_charge_error`` at ss MOS with bcs passives and 125 C
+       (``crossing_cd_charge_error`` in ``signoff/pending``).
      - yes
