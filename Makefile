@@ -19,7 +19,7 @@ test: rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) ctrl-test
 
-# Run every configuration whole, then show what stays open
+# Run every configuration whole, then show the time of each bench and what stays open
 # Both configurations simulate build/extracted/fe_core_selft0.spice, which extract writes
 signoff: rtl extract
 	@status=0; \
@@ -27,6 +27,7 @@ signoff: rtl extract
 	  echo "make: signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	$(PYTHON) tools/run_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
