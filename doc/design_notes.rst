@@ -126,10 +126,17 @@ Enable flip-flop flipped in one time step with trtol 7
    driving it. With ``xtrtol`` at 3 or at 1 the same deck held the latch, EN rose at
    the next CK3 edge, and the charge error came out at 0.00378 % both times, so the
    flip was numerical, allowed by the looser truncation-error test of trtol 7.
-   ``xtrtol`` is now 3 in ``[spice]`` of ``signoff/seatherm.toml``. On 12 us of the
-   conversion deck at ss_cold, -40 C, trtol 7, 3 and 1 took 7768, 10491 and 15574
-   time points, 39694, 45199 and 56773 Newton iterations, and 168, 193 and 227 s
-   of CPU (three runs side by side, with other runs on the machine).
+   On 12 us of the conversion deck at ss_cold, -40 C, trtol 7, 3 and 1 took 7768,
+   10491 and 15574 time points, 39694, 45199 and 56773 Newton iterations, and 168,
+   193 and 227 s of CPU (three runs side by side, with other runs on the machine).
+   With ``xtrtol`` at 3, though, the 128-cycle conversions at tt and at ff_hot,
+   both at -40 C, stopped with "timestep too small" on Q8's npn13G2 (at 56.5 us
+   and 36.0 us), and at ff_hot trtol 7, trtol 1, or trtol 3 with gmin at 1e-15 or
+   rshunt at 1e12 each ran past that point: stops that any small change of the
+   options moves. ``xtrtol`` is therefore 1 in ``[spice]`` of
+   ``signoff/seatherm.toml``, the value that ngspice itself sets with XSPICE
+   devices in the circuit, and the time that trtol 7 saved is given back
+   (``conversion_cpu`` in ``signoff/pending``).
 
 Cv short of charge at ss_cold
    A 128-cycle conversion at ss_cold and -40 C counted 40 where tt counts 37, and

@@ -311,10 +311,10 @@ and its CI log.
        and CI took 43 minutes on 8 cores with a third of the specification
        built, too long for a 2-core machine.
      - serious
-     - ``set xtrtol=3`` (ngspice lowered trtol to 1 for the whole circuit because
-       of d_cosim; at 7 a latch flipped in one time step at one crossing), static
-       unit devices merged into multi-finger devices; each change held to the
-       ``charge`` and ``integrator`` benches.
+     - Static unit devices merged into multi-finger devices (3 %). A looser
+       trtol than the 1 that ngspice sets with d_cosim in the circuit halved the
+       time points, but at 7 a latch flipped in one time step at one crossing and
+       at 3 two conversions stopped, so trtol stays at 1 (design notes).
      - The README's before and after figures of one 128-cycle conversion at
        ss_cold and -40 C. The 300 s target is not met (``conversion_cpu`` in
        ``signoff/pending``).
