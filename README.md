@@ -6,6 +6,9 @@ target accuracy of 2.5 C after a one-point trim at 30 C, from a 1.14 to 1.26 V s
 and a 1 MHz clock. Every analog block is a hand-written SPICE subcircuit on the kit's
 sg13_lv devices, npn13G2 bipolars, rppd resistors and cap_cmim capacitors, and the
 controller is synthesisable SystemVerilog that runs inside ngspice through d_cosim.
+The front-end core (fe_core, the PMOS bank and the npn13G2 array) is drawn by a
+klayout.db script from the kit's PyCells, and every bench simulates it from its
+extracted layout; the other blocks are simulated from their schematics.
 
 ## How it works
 
@@ -40,17 +43,25 @@ currents every half cycle, so Q1 gives dVBE and Q8 gives VBE at one centroid.
                                                        COUNT[14:0], DONE, BS
 ```
 
+![fe_core layout: the 3x3 PMOS bank in its dummy ring (top) and the 3x3 npn13G2 array in its dummy ring (bottom), 74.2 x 96.4 um](doc/fe_core_layout.png)
+
+The picture is `doc/fe_core_layout.png`, drawn from `build/layout/fe_core.gds` by
+`layout/fe_core_png.py` (`make layout-png`). The bank (top) has I1 at the centre and
+the eight units of I8 around it, each MOS unit on its own active area; the array
+(bottom) has Q1 at the centre and Q8 around it. Both sit in rings of dummy units,
+with substrate and n-well ties, and the ports are labelled on metal in the top cell.
+
 | Cell | File | Contents |
 |---|---|---|
 | bias | `analog/bias.spice` | beta multiplier with an rppd resistor, PMOS start-up injector |
 | fe_trim | `analog/fe_trim.spice` | floating-point trim DAC, Iu proportional to 2^e*(16 + m)/16 |
-| fe_core | `analog/fe_core.spice` | 3x3 PMOS bank and 3x3 npn13G2 array in dummy rings |
-| fe_steer | `analog/fe_steer.spice` | make-before-break steering switches |
+| fe_core | `analog/fe_core.spice`, `layout/fe_core.py` | 3x3 PMOS bank and 3x3 npn13G2 array in dummy rings, drawn and extracted |
+| fe_steer | `analog/fe_steer.spice` | make-before-break steering switches, and an off PMOS on Q8 whose overlap to VBANK cancels the charge that each swap kicks into VBANK |
 | vcm | `analog/vcm.spice` | common-mode reference near 0.55 V |
 | ota | `analog/ota.spice` | single-ended folded cascode, NMOS inputs |
 | sc_int | `analog/sc_int.spice` | Cd = 7 Cu, Cv = Cu, Cint on cap_cmim units, NMOS switches |
 | comparator | `analog/comparator.spice` | StrongARM latch and SR latch |
-| clkgen | `analog/clkgen.spice` | phases, strobe, steering and path gating from kit cells |
+| clkgen | `analog/clkgen.spice` | phases, strobe, steering and path gating from kit cells; RST_N also holds the integrator in reset |
 | seatherm_ctrl | `rtl/seatherm_ctrl.sv` | sequencing and counting |
 | seatherm | `analog/seatherm.spice` | the top, which the benches include |
 
