@@ -41,6 +41,21 @@ class RunTimes(unittest.TestCase):
             self.assertEqual(times["fault open_q8"], [45])
             self.assertEqual(times["loop"], [30])
 
+    def test_command_bench_counts(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = Path(root) / "spec" / "gradient" / "tt"
+            folder.mkdir(parents=True)
+            for name, stamp in (("command.log.cmd", 1000.0), ("command.log", 1006.0)):
+                (folder / name).write_text("x\n")
+                os.utime(folder / name, (stamp, stamp))
+            self.assertEqual(run_times.bench_times(root)["gradient"], [6])
+
+    def test_folder_that_is_no_run_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            (Path(root) / "spec" / "loop" / "tt").mkdir(parents=True)
+            with self.assertRaises(run_times.RunTimesError):
+                run_times.bench_times(root)
+
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as root:
             make_run(root, "loop", "tt", 30, log=False)

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Time of each bench in a signoff output folder.
 
-signoff writes one folder a simulation run, spec/BENCH/RUN/, with the deck run.sp
-written before ngspice starts and run.log written until it ends. The time of a run
-is taken as the last write of run.log less the write of run.sp: the wall time of
-one ngspice thread, which is its CPU time where no more runs than cores go at once.
+signoff writes one folder a run, spec/BENCH/RUN/, with the deck run.sp written
+before ngspice starts and run.log written until it ends (for a command bench,
+command.log.cmd and command.log). The time of a run is taken as the last write of
+the log less the write of the deck: the wall time of one ngspice thread, which is
+its CPU time where no more runs than cores go at once.
 
     run_times.py build/signoff/seatherm [build/signoff/fe_core ...]
 
@@ -22,10 +23,16 @@ class RunTimesError(Exception):
     pass
 
 
+# Files that a run's folder gets first and last: a deck and its log, or, for a
+# command bench, the command line and the command's log
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_seconds(run):
-    deck, log = run / "run.sp", run / "run.log"
+    deck, log = next(((run / first, run / last) for first, last in RUN_FILES if (run / first).exists()),
+                     (run / "run.sp", run / "run.log"))
     if not log.exists():
-        raise RunTimesError(f"{run}: run.log is missing")
+        raise RunTimesError(f"{run}: {log.name} is missing")
     seconds = log.stat().st_mtime - deck.stat().st_mtime
     if seconds < 0:
         raise RunTimesError(f"{run}: run.log is older than run.sp")
@@ -45,16 +52,18 @@ def bench_times(folder):
     if not spec.is_dir():
         raise RunTimesError(f"{folder}: no spec/ folder, so no simulation ran there")
     times = {}
-    for deck in sorted(spec.glob("*/*/run.sp")):
-        times.setdefault(deck.parent.parent.name, []).append(run_seconds(deck.parent))
+    for run in sorted(p for p in spec.glob("*/*") if p.is_dir()):
+        if not any((run / first).exists() for first, _ in RUN_FILES):
+            raise RunTimesError(f"{run}: neither a deck nor a command line, so not a run that this reads")
+        times.setdefault(run.parent.name, []).append(run_seconds(run))
     if not times:
         raise RunTimesError(f"{folder}: spec/ holds no run")
     faults = folder / "faults"
     for fault in sorted(p for p in faults.iterdir() if p.is_dir()) if faults.is_dir() else []:
-        decks = sorted(fault.glob("run/spec/*/*/run.sp"))
+        runs = sorted(p for p in fault.glob("run/spec/*/*") if p.is_dir())
         key = f"fault {fault.name}"
-        if decks:
-            times[key] = [run_seconds(deck.parent) for deck in decks]
+        if runs:
+            times[key] = [run_seconds(run) for run in runs]
         else:
             stamps = [p.stat().st_mtime for p in fault.rglob("*") if p.is_file()]
             if not stamps:
