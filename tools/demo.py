@@ -16,7 +16,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 from transfer import TransferError, load, reading_of_count  # noqa: E402
 
 CYCLES = 128
-EXPECTED = {"tt": "about 10 minutes", "ss_cold": "about 15 minutes", "ff_hot": "about 10 minutes"}
+# From the README's simulation time: 2151 s at ss_cold, -40 C, alone on one core; the CI run
+# took about as long at every corner and temperature
+EXPECTED = {"tt": "about 35 minutes", "ss_cold": "about 35 minutes", "ff_hot": "about 35 minutes"}
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
