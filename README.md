@@ -81,89 +81,206 @@ with substrate and n-well ties, and the ports are labelled on metal in the top c
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads;
-no layout is drawn yet) in the `signoff run signoff/seatherm.toml` of the CI run of
-2026-12-25 (`.ci/run` in a fresh clone), and is the worst over the three corners (tt
-at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 125 C) and over
-the temperatures that a row names. The model, the layout, the gradient tool
-and the controller's bench and flow are not built yet, so their rows stand in
-`signoff/pending`.
+Every figure below comes from `report.json` of `signoff run signoff/seatherm.toml`
+and `signoff run signoff/fe_core.toml` in the CI run of 2026-12-25 (`.ci/run` in a
+fresh clone of commit 0984186), and is the worst over the three corners (tt at 1.2 V
+and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 125 C) and over the
+temperatures that a row names. "Extracted" means that the run simulated fe_core
+from its extracted layout (with `selft=0`, see below) and every other block from
+its schematic; "schematic" means that the bench has no fe_core in it; "layout" means
+a measurement of the drawn GDS. The model and the controller's bench and flow are
+not built yet, so their rows stand in `signoff/pending`. After that run only this
+README, `signoff/pending`, `tools/demo.py`'s stated run time and `tools/run_times.py`
+(which now also reads the folders of command benches) changed; no circuit, bench or
+configuration did.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| conversion_typical: 128-cycle error at tt, -40/27/125 C | 7 C | 2.21 / 1.15 / 1.56 C | met |
-| conversion_corners: 128-cycle error, every corner | 13 C | 4.61 C (ss_cold at 27 C) | met |
-| power at tt, 27 C | 85 uW | 40.7 uW (transistors only) | met; the controller's share is pending |
-| trim_range_down, trim_range_up at 30 C | 8 C | 10.35 C, 8.94 C | met |
-| trim_step at 30 C | 0.6 C | 0.468 C | met |
-| supply_sensitivity at 27 C | 0.3 C | 0.047 C | met |
-| dvbe_spread, 30 samples at 27 C | 0.25 % | 0.140 % | met on the schematic; the row is for the extracted layout |
-| integrator_phase_margin | 60 deg | 74.4 deg | met |
-| bias_startup | 20 us | 0.26 us | met |
-| trimmed_error, model_match, gradient_residue | | | not built |
-| logic_bench, logic_reset, flow rows | | | not built |
+| Row | Limit | Result (worst, where) | Source | Status |
+|---|---|---|---|---|
+| conversion_typical: 128-cycle error at tt, -40/27/125 C | 7 C | 2.21 / 1.15 / 1.56 C | extracted | met |
+| conversion_corners: 128-cycle error, every corner | 13 C | 4.61 C (ss_cold at 27 C) | extracted | met |
+| power at tt, 27 C | 85 uW | 40.0 uW (transistors only) | extracted | met; the controller's share is pending |
+| trim_range_down, trim_range_up at 30 C | 8 C | 10.35 C, 8.94 C (ss_cold) | extracted | met |
+| trim_step at 30 C | 0.6 C | 0.468 C (tt) | extracted | met |
+| supply_sensitivity at 27 C | 0.3 C | 0.047 C (ss_cold) | extracted | met |
+| dvbe_spread, 30 samples at tt, 27 C | 0.25 % | 0.152 % | extracted | met |
+| gradient_residue: 100 mW at 200 um, worst angle | 0.05 C | 0.0094 C (ff_hot) | layout and extracted | met |
+| integrator_phase_margin | 60 deg | 68.8 deg (ff_hot) | schematic | met |
+| bias_startup | 20 us | 0.26 us (ss_cold) | schematic | met |
+| core_dvbe_spread (`signoff/fe_core.toml`), 30 samples at tt, 27 C | 0.25 % | 0.152 % | extracted | met |
+| core_area (stretch, reported only) | | 7155 um2 | layout | reported |
+| trimmed_error, model_match | | | | not built (model) |
+| logic_bench, logic_reset, flow rows | | | | not built |
 
 The project adds rows of its own for the findings of the design review:
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| count_match: Cv cycles against COUNT | 0 | 0 | met |
-| trim_monotonic: backward trim steps | 0 | 0 | met |
-| trim_code_dvbe: dVBE at the end codes, -40 and 125 C | 0.5 % | 0.389 % | met |
-| cd_charge_error: sampled Q1 step against DC dVBE | 0.01 % | 0.071 % | not met (pending) |
-| steering_order: steering after the top plate opens | 0 ns | 4.3 ns | met |
-| comparator_kickback: Y shift across one comparison | 30 uV | 5.9 uV | met |
-| ota_gain_low, ota_gain_high at -40 and 125 C | 60 dB | 60.04 dB, 59.04 dB | high side not met at ss models and 125 C (pending) |
-| vcm_quiet: VCM change between half cycles | 5 uV | 0.6 uV | met |
-| clock_order, comparator_decision, controller_cosim | 1 | 1 | met |
+| Row | Limit | Result (worst, where) | Source | Status |
+|---|---|---|---|---|
+| count_match: Cv cycles against COUNT, 9 conversions | 0 | 0 | extracted | met |
+| trim_monotonic: backward trim steps at 30 C | 0 | 0 | extracted | met |
+| trim_step_mismatch: largest trim step, 10 mismatch samples at tt, 30 C | 0.6 C | 0.495 C | extracted | met |
+| trim_monotonic_mismatch: backward steps, the same 10 samples | 0 | 0 | extracted | met |
+| trim_code_dvbe: dVBE at the end codes, -40 and 125 C | 0.5 % | 0.389 % (tt) | extracted | met |
+| cd_charge_error: sampled Q1 step against DC dVBE | 0.01 % | 0.0059 % (ss_cold) | extracted | met |
+| offset_charge_shift: charge per cycle with the OTA pair 2 mV apart | 0.05 % | 0.0088 % (ss_cold) | extracted | met |
+| steering_order: steering after the top plate opens | 0 ns | 4.32 ns (ff_hot) | extracted | met |
+| comparator_kickback: Y shift across one comparison | 30 uV | 5.9 uV (ff_hot) | schematic | met |
+| ota_gain_low, ota_gain_high at -40 and 125 C | 60 dB | 62.48 dB, 63.40 dB (ss_cold models at 125 C) | schematic | met |
+| vcm_quiet: VCM change between half cycles | 5 uV | 1.7 uV (ff_hot) | schematic | met |
+| clock_order, comparator_decision, controller_cosim | 1 | 1 | schematic | met |
+| kit_rules: LU.b and wide-line spacing violations | 0 | 0 | layout | met |
+| lub_distance: farthest N+ point from a substrate tie | 20 um | 2.1 um | layout | met |
 
-At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is 32,
-41 and 55 uW.
+The planted faults fail the checks that they aim at: the open start-up injector
+(`tests/faults/open_startup.patch`) gives a start-up of 366 us at ss_cold, caught by
+`bias_startup`, and the open ring-unit drain in the layout script fails LVS.
+
+At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is 31.8,
+40.0 and 54.1 uW. ss_cold counts 48 at 27 C, the largest error; the other corner
+counts equal tt's.
+
+The six crossings of process, passives, supply and temperature that the corners
+leave out (`make crossings`, outside CI) are in `doc/crossings.rst`: 71 of 72 runs
+meet their rows; `cd_charge_error` is missed at ss MOS with bcs passives, 1.14 V and
+125 C (0.0214 %), listed in `signoff/pending` as `crossing_cd_charge_error`.
+
+## Layout of the front-end core
+
+`layout/fe_core.py` draws fe_core with klayout.db from the kit's PyCells (library
+SG13_dev), and `make layout` writes `build/layout/fe_core.gds`; the GDS is never
+committed. The core measures 74.20 x 96.43 um (7155 um2, the stretch row
+`core_area`). In the CI run signoff found no DRC error in the kit's KLayout deck
+(density and antenna rules are not run on a lone cell), matched 50 devices and 7
+ports in LVS, and extracted 258.6 fF of wiring (no wire resistance: signoff extracts
+resistance only where `parasitics = "rc"`). A planted slip in the layout script
+(`tests/faults/open_bank_drain.patch`, one ring unit's drain off the I8 track) must
+and does fail LVS.
+
+signoff writes each extracted npn13G2 back with `nx` alone, so the schematic's
+`selft=0` would be lost, and self-heating had stopped the conversions at -40 and
+125 C. Both configurations therefore simulate `build/extracted/fe_core_selft0.spice`:
+signoff's own extraction with `selft=0` added on each of the 25 npn13G2 by
+`tools/extracted_selft.py`, whose test shows that nothing else changes. This is a
+deviation from signoff's flow and stands in `signoff/pending` as
+`fe_core_selft_extraction`; no transistor run carries self-heating, which the model
+must add back (`model_self_heating`).
+
+Two of the kit's rules are measured by `layout/kit_rules.py` on the drawn GDS: every
+part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and
+the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. signoff cannot
+carry these rows in `signoff/fe_core.toml` (a command bench in a configuration of
+kind analog needs a cell, and with the cell it refuses figures from a command that
+reads no netlist), so they run in `signoff/seatherm.toml` at tt, and the item stands
+in `signoff/pending` as `kit_rules_in_fe_core` with a reason that starts with
+'tool:'.
+
+`tools/gradient.py` reads the unit positions from the drawn GDS and returns the
+reading error that a 100 mW source 200 um away leaves, at every angle, through the
+temperature sensitivities that the `gradient` bench simulates at each corner (row
+`gradient_residue`).
 
 ## Simulation time
 
-A 128-cycle conversion is a transient of 131 us of the whole transistor netlist (about
-460 MOS devices and 25 bipolars) with the controller in d_cosim. Device evaluation
-takes most of the time, and every clock edge needs a few hundred timepoints. The
-conversion deck uses ngspice's gear integration with reltol = 1e-4 and a 20 ns
-maximum step. Looser tolerances stopped runs on Q1 at a steering swap (see
-`doc/design_notes.rst`).
+A 128-cycle conversion is a transient of 131 us of the whole transistor netlist
+(about 380 PSP MOS devices and 25 bipolars) with the controller in d_cosim. Device
+evaluation takes most of the time: each Newton iteration evaluates every PSP device
+(2.2 to 3.2 ms per iteration on one core of this machine, more with other runs beside it), and
+the iterations gather at the clock and strobe edges. The conversion deck uses
+ngspice's gear integration with reltol = 1e-4 and a 20 ns maximum step.
 
-| Run at ss_cold (-40 C), one ngspice thread | CPU time |
-|---|---|
-| 16 cycles (19 us of transient) | 220 s |
-| 128 cycles (131 us of transient) | 1558 s |
+| 128-cycle conversion at ss_cold, -40 C, one ngspice thread | trtol | CPU time | time points | Newton iterations | count |
+|---|---|---|---|---|---|
+| before: netlist of commit f599fdf, schematic core | 1 | 1442 s | 184753 | 664774 | 37 |
+| trtol 7, this netlist, extracted core | 7 | 1836 s (*) | 91871 | 471925 | 37 |
+| trtol 3, this netlist, extracted core | 3 | 1995 s (*) | 124520 | 533111 | 37 |
+| after: trtol 1 as kept, this netlist, extracted core, under CI load | 1 | 2739 s (*) | 184952 | 664680 | 37 |
+| after: the same deck, on an idle machine after CI (**) | 1 | 2151 s | 184952 | 664680 | 37 |
 
-Both were timed with `/usr/bin/time` on copies of the conversion deck that signoff
-wrote for tt, with the ss_cold model corners, 1.14 V and -40 C put in by hand, on
-this machine's 8-core host with other runs beside them. They were made before the
-PMOS was added to Cv's bottom-plate switch, which adds one device. The target of
-about 5 minutes for a 128-cycle conversion is not met. CI runs nine such
-conversions (three corners at three temperatures), eight at a time, each in 15 to 30
-minutes, and `make check` took 43 minutes on 8 cores in the CI run of 2026-12-25.
+Each row was timed with `/usr/bin/time -v` and ngspice's `rusage all` on a copy of
+the conversion deck that `signoff sim signoff/seatherm.toml conversion --corner
+ss_cold --at temp=-40` wrote, on this machine's 8-core host. The rows marked (*)
+ran beside other simulations (5 to 9 at once), which makes each iteration cost 3.7
+to 4.1 ms; their time points and iterations do not depend on that. (**) had the
+last conversion of the CI run beside it for its first 8 minutes and the machine to
+itself after that: 3.2 ms an iteration. The "before" row was timed in an earlier
+session, at 2.2 ms an iteration, so its CPU time does not compare with the others;
+its time points and iterations do, and they match the kept setting within 0.1 %:
+the 3 % that the merged unit devices save per iteration is all that is left of the
+work on simulation time. trtol 7 halved the time points, but let a latch
+flip in one time step at one crossing, and trtol 3 stopped the conversions at tt
+and ff_hot, -40 C, with "timestep too small", so trtol stays at the 1 that ngspice
+sets with d_cosim in the circuit (`doc/design_notes.rst`). The plan's target of
+about 300 s is not met: `conversion_cpu` in `signoff/pending`, with its attempts.
+
+## CI time
+
+`.ci/run` in a fresh clone took 80 (4777 s) minutes on this 8-core machine (with
+one more simulation beside it), and 408 (407 min user and 1 min system) minutes of CPU in all (bash's `times`
+at its end). After the signoff runs, `make check` prints the time of each bench from
+its run folders (`tools/run_times.py`: the last write of each run's log less the
+write of its deck, one ngspice thread a run):
+
+| Bench | Runs | Time (s) | Longest run (s) |
+|---|---|---|---|
+| conversion | 9: three corners at -40, 27 and 125 C | 25676 | 3163 |
+| trim | 13: three corners at 30 C, and 10 mismatch samples at tt, 30 C | 553 | 65 |
+| charge | 3: three corners | 490 | 167 |
+| startup | 3: three corners | 222 | 77 |
+| fault open_startup | 3: startup at three corners on the patched copy | 187 | 64 |
+| offset | 3: three corners | 124 | 47 |
+| loop | 9: three corners at their own, -40 and 125 C | 91 | 14 |
+| clkgen | 3: three corners | 73 | 26 |
+| dvbe (fe_core) | 30 mismatch samples at tt, 27 C | 60 | 5 |
+| dvbe (seatherm) | 30 mismatch samples at tt, 27 C | 41 | 2 |
+| vcm | 3: three corners | 24 | 8 |
+| comparator | 3: three corners | 18 | 7 |
+| gradient | 3: three corners | 16 | 6 |
+| dvbe_codes | 3: three corners | 9 | 3 |
+| supply | 3: three corners | 9 | 4 |
+| fault open_bank_drain (fe_core) | 1: the layout rebuilt, judged by LVS | 5 | 5 |
+| kit_rules | 1: the drawn GDS | 1 | 1 |
+| ctrl_cosim | 1: tt | 0 | 0 |
+| all | 124 | 27599 (460 min) | |
+
+DRC, LVS and extraction of fe_core took 13, 2 and 2 s more (signoff's own report).
+The times are wall times: with nine conversions on eight cores and one more
+simulation beside them, each ran slower than alone, so the sum exceeds the CPU
+time of the whole run. The CI log printed this table without the two command
+benches, gradient and kit_rules; `tools/run_times.py` now reads their folders too,
+and the rows above are its output on the same run folders.
+
+The conversions take most of it. The plan asks for at most 30 minutes on 8 cores
+and about 200 CPU minutes, so that CI also finishes on a 2-core machine within 120
+minutes; neither is met. On 2 cores this CI would take about 3.5 hours. This stands in
+`signoff/pending` as `ci_time`, together with `conversion_cpu`, which is where the
+time goes.
 
 ## Using it
 
 You need the tools of this machine kind: ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command, which is installed on the machine and
-is not part of this repository. Only a last line of `SIGNOFF PASS` from `signoff`
-is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with
+NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command, which is installed on the machine and is not part of this repository.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the controller and runs one 128-cycle transistor-level conversion at 27 C (`make demo TEMP=-40` for another temperature), then prints COUNT and the reading; it takes 15 to 25 minutes |
-| `make check` | what CI runs: the unit tests, the controller test in Icarus, and `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make demo` | builds the controller and the extracted core and runs one 128-cycle transistor-level conversion at 27 C (`make demo TEMP=-40` for another temperature), printing the simulated time every 10 us, then COUNT and the reading; it states its expected run time, about 35 minutes of CPU at each corner |
+| `make check` | what CI runs: the unit tests, the controller test in Icarus, the layout and its extraction, and `signoff run` whole on each configuration in `signoff/`, then the time of each bench and `signoff/pending` |
+| `make layout` | draws `build/layout/fe_core.gds` |
+| `make extract` | the layout, signoff's extraction of it, and the copy with `selft=0` |
+| `make layout-png` | redraws `doc/fe_core_layout.png` |
+| `make crossings` | each block's shortest bench at the six crossings, outside CI; rewrites `doc/crossings.rst` |
 | `make rtl` | builds the controller into `build/rtl/seatherm_ctrl.so` with `ngspice vlnggen` |
 | `make transfer` | refits `design/transfer.spice` from `design/fe_dc_tt.csv` |
 | `signoff sim signoff/seatherm.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`.ci/run` installs what it needs from Debian's packages, checks the tools that come
-with the machine, and calls `make check`.
+`.ci/run` installs what it needs from Debian's packages and PyPI, checks the tools
+that come with the machine, calls `make check`, and prints its CPU time at the end.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's reviews, with the test that covers each.
 - `doc/design_notes.rst`: failures met during the design, with cause and fix.
+- `doc/crossings.rst`: each block's shortest bench at the six crossings.
 - `signoff/pending`: every figure not yet met and every part not yet built, with its reason.
