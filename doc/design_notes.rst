@@ -236,3 +236,20 @@ Cd charge error at ss MOS with bcs passives and 125 C
    38 um or more. A fixed overlap capacitance cannot follow how fast VBANK recovers
    at each corner; the fix must come from VBANK itself. Not fixed yet: listed as
    crossing_cd_charge_error in signoff/pending.
+
+Conversion still about seven times the planned CPU time
+   With trtol back at 1, a 128-cycle conversion at ss_cold, -40 C takes 184952 time
+   points and 664680 Newton iterations, as before issue 6, and 2151 s of CPU alone
+   on one core (README, simulation time). Attempt 2 measured reltol 1e-3 in the
+   transient alone and a 5 ns maximum step on 12 us pieces of the deck at trtol 3:
+   32 % and 7 % less CPU. Attempt 3 measured reltol 1e-3 in the transient at trtol
+   1: 39076 iterations and 6944 time points on the same 12 us against 56773 and
+   15574, 31 % fewer iterations. Neither was kept, because no whole conversion at
+   every corner has been shown unchanged with it, and neither comes near the target.
+   The analysis: the target of 300 s allows about 100000 to 136000 iterations at
+   2.2 to 3.2 ms each, under 1100 a cycle, while the clock, strobe and decision
+   edges alone take about 3000 a cycle; and each iteration evaluates all of about
+   380 PSP devices, of which clkgen has 168. Reaching the target needs both far
+   fewer devices in the conversion (a smaller clock generator, the trim DAC's idle
+   branches) and fewer iterations an edge; conversion_cpu and ci_time stay in
+   signoff/pending until then.
