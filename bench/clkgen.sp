@@ -18,9 +18,9 @@ rrstn rstnsrc rstn 2k
 * the selected plate leaves VCMP, as a decision would.
 vd dsrc 0 pwl(0 0 1.53u 0 1.532u {vdd} 2.53u {vdd} 2.532u 0 3.53u 0 3.532u {vdd} 4.53u {vdd} 4.532u 0)
 rd dsrc d 2k
-* 5 fF of wire on each input, as on the outputs. Without it RUN was a 2 kohm node with
-* only gate load, and gear stopped on it at ss with bcs passives, 1.14 V, -40 C
-* ("Timestep too small", trouble with node run, 1.51 us), a numerical stop.
+* 5 fF of wire on each input, as on the outputs. Without it a 2 kohm input had only gate
+* load, and gear stopped on RUN at ss with bcs passives, 1.14 V, -40 C ("Timestep too
+* small", 1.51 us), a numerical stop, before RUN got its buffer.
 xcwclk clk 0 cparasitic c=5f
 xcwrun run 0 cparasitic c=5f
 xcwrstn rstn 0 cparasitic c=5f

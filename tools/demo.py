@@ -18,7 +18,7 @@ from transfer import TransferError, load, reading_of_count  # noqa: E402
 CYCLES = 128
 # From the README's simulation time: 2151 s at ss_cold, -40 C, alone on one core; the CI run
 # took about as long at every corner and temperature
-EXPECTED = {"tt": "about 35 minutes", "ss_cold": "about 35 minutes", "ff_hot": "about 35 minutes"}
+EXPECTED = "about 35 minutes"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -78,7 +78,7 @@ def main(argv=None):
         return 2
 
     print(f"demo: converting at {args.temp:g} C, corner {args.corner}; "
-          f"expect {EXPECTED[args.corner]} of CPU", flush=True)
+          f"expect {EXPECTED} of CPU", flush=True)
     log = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
            / f"{args.corner}_temp_{float(args.temp)}" / "run.log")
     if log.is_file():

@@ -90,9 +90,9 @@ from its extracted layout (with `selft=0`, see below) and every other block from
 its schematic; "schematic" means that the bench has no fe_core in it; "layout" means
 a measurement of the drawn GDS. The model and the controller's bench and flow are
 not built yet, so their rows stand in `signoff/pending`. After that run only this
-README, `signoff/pending`, `doc/design_notes.rst`, `tools/demo.py`'s stated run time and `tools/run_times.py`
-(which now also reads the folders of command benches) changed; no circuit, bench or
-configuration did.
+README, `signoff/pending`, `doc/design_notes.rst`, `tools/demo.py`'s stated run time, a comment
+in `bench/clkgen.sp` and `tools/run_times.py` (which now also reads the folders of command
+benches) changed; no circuit, bench statement or configuration did.
 
 | Row | Limit | Result (worst, where) | Source | Status |
 |---|---|---|---|---|
