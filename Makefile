@@ -42,7 +42,7 @@ transfer:
 # Each block's shortest bench once at the crossings, outside CI; rewrites doc/crossings.rst
 # The front-end benches simulate the extracted core, which extract writes
 JOBS ?= 4
-crossings: extract
+crossings: rtl extract
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 clean:
