@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TEMP ?= 27
 
-.PHONY: all rtl demo check test signoff pending transfer crossings clean
+.PHONY: all rtl demo check test signoff pending transfer crossings flow flow-power logic clean
 
 all: rtl
 
@@ -44,6 +44,17 @@ transfer:
 JOBS ?= 4
 crossings: rtl extract
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# Controller through the OpenROAD flow (about 150 s); writes build/flow/controller_power.txt
+flow:
+	$(PYTHON) flow/flow.py
+
+# Renew the committed power share after a flow run that moves it
+flow-power: flow
+	cp build/flow/controller_power.txt flow/controller_power.txt
+
+logic:
+	$(PYTHON) bench/logic.py
 
 clean:
 	rm -rf build
