@@ -253,3 +253,46 @@ Conversion still about seven times the planned CPU time
    fewer devices in the conversion (a smaller clock generator, the trim DAC's idle
    branches) and fewer iterations an edge; conversion_cpu and ci_time stay in
    signoff/pending until then.
+
+Charge steps fitted at the strobe missed their line by 21 mV
+   The first charge runs for the model sampled Y at each comparator strobe. The
+   strobe comes 41 ns into phase 1, while the OTA still slews from its phase-2
+   output to unity gain, so Y there was off its settled value by up to 63 mV at
+   Y = VCM + 175 mV (tt, 45 C) and a straight line through the steps missed by
+   21 mV. The runs now take Y 1 ns before the end of phase 2, against the OTA's own
+   reference node, and the lines meet every step within 80 uV. Within the
+   converter's band the slewing strobe still decides the right way.
+
+Integrator does not settle above VCM + 50 mV at ss_cold
+   At ss_cold, -40 C the NMOS switch from the OTA to Y (XSP2 in sc_int) is almost
+   off when Y sits above VCM, and a Cd cycle that ended at VCM + 77 mV was still
+   3 mV short at the end of phase 2, with 30 mV across the switch. At tt, 45 C a
+   step to VCM + 175 mV rang and was 0.6 mV off. The plan assumed that the OTA
+   settles 0.2 V to 1e-4 within 400 ns. The converter's own band ends near
+   VCM + 45 mV at ss_cold, so its conversions stay inside, and the model's charge
+   runs are held to that band (threshold plus a Cv step, less 40 mV, to threshold
+   plus a Cd step, plus 5 mV) instead of VCM +- 0.2 V. Not fixed in the circuit: a
+   wider switch or a transmission gate on Y would cost injection and p+ leakage.
+
+Comparator threshold taken from the comparator alone
+   The comparator bench alone puts the decision at Y = VCM + 12.0 mV at tt, but in
+   the integrator the parked Cd and Cv kick VCMP by several mV at each strobe, and
+   VCMP sits 15 to 28 mV above VCM from -40 to 125 C. The model's threshold is
+   therefore searched inside the integrator: a probe step onto X sets Y in the
+   reset cycle, one forced Cd or Cv cycle follows, and the next strobe decides.
+   After a Cd cycle the decision flips 2.5 to 5.5 mV above where it flips after a
+   Cv cycle; the model takes the mean. A shift of the threshold by 6 mV moves a
+   128-cycle count by about 0.04 counts.
+
+Self-heating sweep stalled on the dummy bipolars
+   The model's sweep with selft=1 on every npn13G2 would heat the dummies too,
+   which carry no current, and the kit's self-heating network can stall there. The
+   copy of the extracted core with self-heating keeps selft=0 on the dummies. With
+   it, self-heating moves dVBE by -17.6 to -24.1 uV and VBE by about -3 uV at tt.
+
+ff_hot integrator runs stopped at -40 C
+   The charge runs at ff_hot and -40 C stopped with "timestep too small" on two
+   nodes of the vcm cell's replica divider, at trtol 7 and at trtol 1 alike. The
+   integrator decks carry rshunt = 1e12, which puts 1 pA at 1 V on every node
+   (about 6 uV of Y in a cycle), and the runs pass. The transistor conversions at
+   ff_hot and -40 C pass without it, so the conversion deck was not changed.

@@ -93,9 +93,9 @@ First review
      - NMOS switches on X and Y, a leakage line in the error budget.
      - ``conversion`` at ff_hot and 125 C (row ``conversion_corners``), and
        ``dvbe_codes`` at 125 C (row ``trim_code_dvbe``), which caught the p+
-       leak of the kick compensation on I1 (design notes); the model run is
-       pending.
-     - partly
+       leak of the kick compensation on I1 (design notes), and ``model_error``,
+       whose charge runs at 65 to 125 C carry the leakage into the model.
+     - yes
    * - R9
      - The error budget left out half a trim step and the random terms of the bank
        ratio and the capacitor ratio.
@@ -116,8 +116,11 @@ First review
      - The controller draws no current in d_cosim, so the power row misses it.
      - moderate
      - The controller's share comes from OpenSTA's power report on its netlist.
-     - ``conversion`` prints the transistor power; the controller share is pending.
-     - partly
+     - ``flow`` writes OpenSTA's report at a conversion's activity into
+       ``flow/controller_power.txt`` (held to the rebuilt file by a
+       ``[[rebuilt]]`` entry), and ``conversion`` adds it to ``power_uw``. The
+       share, 4.46 uW, is over the plan's 1 uA (``controller_power_budget``).
+     - yes
    * - R12
      - The transfer constants did not follow from the kit: a straight line leaves
        1 to 1.4 C.
@@ -142,9 +145,10 @@ First review
      - Release the integrator before phase 1 of cycle 1, count d1 to dN, reset the
        latch from t = 0, latch OSR at START.
      - ``conversion`` checks that the Cv-selected cycles equal COUNT (project row
-       ``count_match``); ``tests/ctrl`` runs the controller's mode changes in
-       Icarus. The bench around the model (row ``logic_bench``) is pending.
-     - partly
+       ``count_match``); the ``logic`` bench runs the controller inside the model
+       (row ``logic_bench``), and ``conversion`` compares the transistor count
+       with the model's from the same start (row ``model_match``).
+     - yes
    * - R15
      - An 8/6 um pfet moves its current by 0.27 to 0.31 % over the 55 mV between
        the I1 and I8 drains.
@@ -153,8 +157,9 @@ First review
        block runs.
      - ``dvbe`` at every corner on the extracted core, ``core_dvbe_spread`` over
        30 mismatch samples in ``signoff/fe_core.toml``, and ``dvbe_codes`` at the
-       end codes; ``model_error`` is pending.
-     - partly
+       end codes; ``model_error`` takes the charge of each cycle from transistor
+       runs, so the drain-voltage term reaches the trimmed error.
+     - yes
    * - R16
      - A plain beta multiplier moves by 3.3 % over the supply range, 0.22 C of the
        0.3 C limit.
@@ -180,8 +185,10 @@ First review
      - The bank's gate line needs tens of us after a TRIM change at the lowest code.
      - minor
      - The datasheet states the wait.
-     - Datasheet.
-     - pending
+     - ``trim_settling`` bench (project row ``trim_settling``, at most the 10 us
+       that the datasheet states): VBE and dVBE settle within 0.05 C in 2.6 us
+       at every corner, far less than the review feared.
+     - yes
    * - R20
      - The sg13_lv wrappers compute junction areas themselves when ``as`` is 0;
        ``vlnggen`` names its library after a ``.v`` source.
@@ -211,15 +218,18 @@ Second review
      - A short transistor run of front end and integrator that gives the charge
        per cycle for d = 0 and d = 1 at several Y levels and temperatures, fed to
        the model.
-     - Charge-per-cycle runs for the model.
-     - pending
+     - The charge runs of ``bench/model_blocks.py`` (Cd and Cv steps at four or
+       more levels of Y, 7 temperatures) in ``model_error`` at every corner.
+     - yes
    * - S2
      - Only the default trim code is run over temperature, so a bank that leaves
        saturation at the top code at ss_cold would go unseen.
      - moderate
      - dVBE at the lowest and highest codes against the default code at -40 and
        125 C in every corner; the model takes VBE and dVBE at the trimmed code.
-     - ``dvbe_codes`` bench (project row ``trim_code_dvbe``).
+     - ``dvbe_codes`` bench (project row ``trim_code_dvbe``); the model's test
+       ``test_front_end_at_the_code_given`` and the sweep at the trimmed code in
+       ``model_error``.
      - yes
    * - S3
      - START could be read as a level, so a host that holds START until DONE would
@@ -254,8 +264,10 @@ Third review
        in ``signoff/pending`` as ``fe_core_selft_extraction``.
      - ``tests/test_extracted_selft.py`` (only ``selft=0`` differs), and a
        128-cycle conversion at ss_cold and -40 C on the extracted core (README).
-       The model's statement of which runs carry self-heating is pending.
-     - partly
+       The model adds self-heating from DC sweeps with and without it in
+       ``model_error`` only, and leaves it out where it is compared with the
+       transistors (``conversion``).
+     - yes
    * - T2
      - The CI budget counted only the transistor decks, not the model's block
        runs nor a model fault aimed at a conversion row.
@@ -263,7 +275,8 @@ Third review
      - The 300 s of a conversion point includes its block runs; the model fault
        aims at ``trimmed_error``; the README keeps a CPU table of every bench.
      - The README's CPU table, taken from the CI log, and the CI time on 8
-       cores. The model's block runs are not built yet.
+       cores. The target is not met (``conversion_cpu`` and ``ci_time`` in
+       ``signoff/pending``).
      - partly
    * - T3
      - A trim search on VBE alone lands up to 1.5 trim steps off, because dVBE
@@ -271,24 +284,26 @@ Third review
      - moderate
      - A trim table from VBE and dVBE at every code through the fixed transfer,
        held to a fresh typical run.
-     - A known-answer case whose dVBE rises by 0.4 % towards code 63.
-     - pending
+     - ``tests/test_trim.py``: a dVBE that rises by 0.4 % towards code 63, and
+       tables shifted by three steps each way; project row ``trim_table_match``
+       holds ``design/trim_table.csv`` to the tt run of ``model_error``.
+     - yes
    * - T4
      - A reading beyond the trim range would crash the search, so a model fault
        could not be caught as a figure.
      - moderate
      - Such a reading takes the end code; the bench prints ``error_c`` and a flag
        and exits 0.
-     - Known-answer cases beyond code 63 and below code 0.
-     - pending
+     - ``tests/test_trim.py``: readings beyond both end codes.
+     - yes
    * - T5
      - Packets at -40, 30 and 125 C interpolated linearly overstate the leakage
        by about 0.1 C between 80 and 115 C.
      - minor
      - Packet runs every 20 C or less above 60 C, or an exponential fit through
        the hot points.
-     - The packet table of ``model_error``.
-     - pending
+     - ``model_error`` runs the charge at -40, 0, 45, 65, 85, 105 and 125 C.
+     - yes
 
 Findings from the first landing
 -------------------------------

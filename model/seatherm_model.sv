@@ -342,10 +342,28 @@ module seatherm_model (
         end
     end
 
+    // Steps at the present die temperature and code, renewed only when either changes
+    real  step_temp = -1.0e9;
+    logic [5:0] step_code = '0;
+    real  cd_zero, cd_per_volt, cv_zero, cv_per_volt;
+
+    task automatic renew_steps;
+        if (TEMP_C != step_temp || TRIM !== step_code) begin
+            step_temp = TEMP_C;
+            step_code = TRIM;
+            cd_zero = cd_delta(TEMP_C, TRIM, 0.0);
+            cv_zero = cv_delta(TEMP_C, TRIM, 0.0);
+            cd_per_volt = cd_delta(TEMP_C, TRIM, 1.0) - cd_zero;
+            cv_per_volt = cv_delta(TEMP_C, TRIM, 1.0) - cv_zero;
+        end
+    endtask
+
     // Phase 2: the selected capacitor moves Y
     always @(negedge CLK) begin
-        if (RST_N && enable)
-            y = y + (decision ? cv_delta(TEMP_C, TRIM, y) : cd_delta(TEMP_C, TRIM, y));
+        if (RST_N && enable) begin
+            renew_steps();
+            y = y + (decision ? cv_zero + cv_per_volt * y : cd_zero + cd_per_volt * y);
+        end
     end
 
 endmodule

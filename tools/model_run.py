@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "seatherm_ctrl.sv", ROOT / "model" / "seatherm_model.sv", ROOT / "model" / "convert_tb.sv"]
 OSR = {128: 0, 1024: 1, 4096: 2, 16384: 3}
+STOP = re.compile(r"^(seatherm_model|convert_tb): error:|^(ERROR|FATAL)\b|: error:", re.I)
 RESULT = re.compile(r"^conversion temp_c = (\S+) code = (\d+) cycles = (\d+) count = (\d+) fraction = (\S+)$")
 
 
@@ -50,7 +51,7 @@ def convert(folder, params, corner, jobs, heat, label="model"):
     print(f"model: {len(jobs)} conversions at {corner}, self-heating {'added' if heat else 'left out'}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if STOP.search(line)]
     if result.returncode != 0 or errors:
         raise ModelError(f"the model stopped (exit {result.returncode}): {errors[0] if errors else 'see ' + str(log)}")
     found = []

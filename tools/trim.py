@@ -105,7 +105,7 @@ def main(argv=None):
         if params["corner"] != "tt":
             raise TrimError(f"{arguments.params} is of corner {params['corner']}; the table comes from tt")
         codes = params["codes"]
-        shifts = shifts_of([row[1] for row in codes], [row[2] for row in codes], transfer.load())
+        shifts = shifts_of([row["vbe_v"] for row in codes], [row["dvbe_v"] for row in codes], transfer.load())
     except (TrimError, transfer.TransferError, ValueError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -178,6 +178,70 @@ reading error that a 100 mW source 200 um away leaves, at every angle, through t
 temperature sensitivities that the `gradient` bench simulates at each corner (row
 `gradient_residue`).
 
+## Model and trim
+
+`model/seatherm_model.sv` is a real-number SystemVerilog model of the macro with its
+pins and a real die temperature, `TEMP_C`. It contains the controller RTL itself,
+so the counting rule is the transistor circuit's. In each cycle the comparator
+decides on Y - VCM against its threshold, and in phase 2 the selected capacitor
+moves Y by
+
+    dY(Cd) = g_d * Cd/Cint * dVBE(T, code) + e_d(T) + s_d(T) * (Y - VCM)
+    dY(Cv) = -g_v * Cv/Cint * VBE(T, code) + e_v(T) + s_v(T) * (Y - VCM)
+
+where g = 1/(1 + (1 + C/Cint)/A) is the settled gain with the OTA's DC gain A, and
+e and s are what the transistor charge runs leave over the signal at their own
+code: injection, leakage, kickback and settling, with their slope against Y. The
+code moves VBE by the shift that the codes table gives at 30 C, scaled by absolute
+temperature, and scales dVBE by the table's ratio, so the model never takes the
+default code's front end for another code.
+
+The parameters come from block runs at one corner (`bench/model_blocks.py`, decks in
+`bench/model/`), each through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+| Run | What it gives |
+|---|---|
+| `fe_sweep.sp` | VBE and dVBE every 5 C from -40 to 125 C at a trim code, with the extracted core's `selft=0` and again with self-heating on the working units |
+| `fe_codes.sp` | VBE and dVBE at all 64 codes at 30 C |
+| `charge.sp` | the step of Y in each of 11 cycles of front end, vcm, OTA, integrator and comparator, with the switch controls from bench sources through kit buffers at clkgen's edge times (no clkgen, no controller), at -40, 0, 45, 65, 85, 105 and 125 C; a line through four or more steps of each capacitor |
+| `ota_gain.sp` | the OTA's DC gain at Y = VCM - 0.2 V, VCM and VCM + 0.2 V at the same temperatures |
+| `threshold.sp` | the level of Y - VCM at which the comparator flips inside the integrator, after a Cd and after a Cv cycle, to 0.25 mV |
+
+The file format is checked strictly: a missing, garbled or other-corner file stops
+the model with a clear error (`tests/test_model.py`, `tests/test_model_blocks.py`).
+The model adds the self-heating of the DC sweeps only in `model_error`, because no
+transistor run carries it; where it is compared with the transistors it leaves it
+out too.
+
+`bench/model_error.py` runs the block runs at its corner, converts once at 30 C for
+16384 cycles at the default code, takes the trim code from `design/trim_table.csv`
+(`tools/trim.py`), sweeps VBE and dVBE again at that code, converts every 5 C from
+-40 to 125 C at it and prints the largest error, `error_c`. The trim table is made by
+`python3 tools/trim.py PARAMS` from the codes table of a tt run and says so in its
+header; the project row `trim_table_match` holds it to the tt run of each CI. A
+reading beyond the trim range takes the end code and sets `beyond_trim_range`.
+`bench/conversion.py` runs the transistor deck, then the block runs at the same
+corner and temperature, then the model's own 128-cycle conversion from the same
+start, and prints `count_diff`.
+
+## Controller
+
+`bench/logic.py` runs two parts in Icarus Verilog: the self-checking bench
+`tests/logic/logic_tb.sv` around the model (counts at known temperatures against the
+model's own charge balance, every OSR, START during a conversion, a held START, a
+START too short to be seen, RST_N in mid-conversion, COUNT and DONE against BS), and
+the reset test `tests/logic/reset_tb.sv` on the netlist that Yosys synthesises to
+sg13g2_stdcell, with the kit's cell models and every flip-flop starting unknown.
+`flow/flow.py` takes the controller through the kit's stock OpenROAD flow with the
+slow and fast Liberty corners, times it at both with a 5 % derate on cells and nets,
+and writes OpenSTA's power report at the activity of a 128-cycle conversion of the
+routed netlist into `build/flow/controller_power.txt`. The committed copy,
+`flow/controller_power.txt`, is held to it by a `[[rebuilt]]` entry (`make
+flow-power` renews it), and `bench/conversion.py` adds it to `power_uw`. The flow's
+violation count leaves out the kit's global density and coverage rules, which a lone
+block of 152 um cannot meet and which chip-level fill serves; `flow/flow.py` prints
+the rules that it leaves out on each run.
+
 ## Simulation time
 
 A 128-cycle conversion is a transient of 131 us of the whole transistor netlist
@@ -273,6 +337,11 @@ means that everything that failed is listed in `signoff/pending`.
 | `make crossings` | each block's shortest bench at the six crossings, outside CI; rewrites `doc/crossings.rst` |
 | `make rtl` | builds the controller into `build/rtl/seatherm_ctrl.so` with `ngspice vlnggen` |
 | `make transfer` | refits `design/transfer.spice` from `design/fe_dc_tt.csv` |
+| `make flow` | the controller through the OpenROAD flow, about 3 minutes; `make flow-power` also renews `flow/controller_power.txt` |
+| `make logic` | the controller's bench around the model and its reset test |
+| `python3 tools/trim.py PARAMS` | rewrites `design/trim_table.csv` from a tt parameter file of `bench/model_blocks.py` |
+| `python3 tools/model_run.py PARAMS --corner C --temp T` | a conversion of the model with a parameter file |
+| `python3 tools/plots.py ...` | the datasheet's plots from named run outputs (`doc/datasheet.rst` gives each command) |
 | `signoff sim signoff/seatherm.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
 `.ci/run` installs what it needs from Debian's packages and PyPI, checks the tools
