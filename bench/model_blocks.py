@@ -53,7 +53,9 @@ FIRST_CYCLE = 0.5e-6
 MIN_POINTS = 3  # cycles of each capacitor after the first, for a step line
 PLAN_POINTS = 4  # preferred, where the band allows it
 FIT_LIMIT = 1e-4  # V, largest residue of a step line
-STEP_TOLERANCE = 0.05  # of the ideal steps 7/6 dVBE and -1/6 VBE
+# Of the ideal steps 7/6 dVBE and -1/6 VBE. Wide enough that a capacitor one unit short
+# still gives parameters, so that its error fails a row of the model, not the run.
+STEP_TOLERANCE = 0.25
 SOURCE_EDGE = 0.1e-9
 BUFFER_DELAY = 0.07e-9  # sg13g2_buf_1 into the switch gates at tt (60 to 90 ps), taken off each source edge
 CONTROLS = ("p1e", "p2", "st1n", "st2n", "stb", "rsti", "rstl", "txd", "tvd", "txv", "tvv", "bvs", "bqv")

@@ -185,8 +185,12 @@ and a lower reading. Each part is trimmed once, as follows:
 The trim table is one table for every part. It holds the reading at 30 C of each of
 the 64 codes, predicted from both VBE and dVBE through the fixed transfer at the
 typical corner. dVBE is needed as well because it moves by up to 0.39 % between the
-end codes. A part whose error lies beyond the table's range takes the end code on
-that side, and its remaining error is then larger than half a step.
+end codes. The table is ``design/trim_table.csv``, written by ``tools/trim.py`` from
+the codes table of a tt run of the model's block runs; a project row holds it to
+the tt run of every CI within 0.05 C. It spans +10.44 C at code 0 to -9.04 C at
+code 63. A part whose error lies beyond the table's range by more than half an end
+step takes the end code on that side, and its remaining error is then larger than
+half a step.
 
 The exponent selects how many diode units share the reference current, and the
 mantissa adds sink current, so
@@ -307,7 +311,7 @@ project's own where marked (p).
      - of 128
      - extracted
      - CI
-   * - Power while converting, controller not included
+   * - Power while converting, analog blocks (the controller's share is below)
      - -40 / 27 / 125 C
      - 31.8 / 40.0 / 54.1
      - 26.1 / 33.1 / 43.7
@@ -316,6 +320,42 @@ project's own where marked (p).
      - uW
      - extracted
      - CI
+   * - Controller power, routed netlist at the activity of a conversion
+     - 1.2 V, 25 C
+     - 4.46
+     -
+     -
+     - in the power row
+     - uW
+     - layout (OpenSTA)
+     - flow
+   * - Error after one-point trim at 30 C, 16384-cycle conversions
+     - -40 to 125 C, every 5 C
+     - 1.19
+     - 1.82
+     - 0.90
+     - at most 2.5 (1.5 stretch)
+     - C
+     - model
+     - model
+   * - Trim code taken at 30 C
+     - default 32
+     - 27
+     - 22
+     - 29
+     -
+     -
+     - model
+     - model
+   * - Model count against the transistor count, 128 cycles
+     - 27 C
+     - 0
+     -
+     -
+     - at most 1
+     - count
+     - model and extracted
+     - model
    * - Trim range, lowest code above the default
      - 30 C
      - 10.44
@@ -443,6 +483,19 @@ project's own where marked (p).
      - layout
      - CI
 
+The rows marked *model* come from ``signoff sim`` of the ``model_error`` bench at
+each corner and of the ``conversion`` bench at tt and 27 C on the tree of commit
+6dbe1f1; *flow* is ``make flow`` on the same tree. The trimmed error is mostly a
+gain error that grows with the distance from 30 C: the charge steps of Cd come out
+0.3 to 0.6 % below 7/6 of the DC dVBE, and those of Cv 0.1 to 0.4 % beyond 1/6 of
+VBE, while the fixed transfer was fitted to the DC values. The stretch figure of
+1.5 C is missed at ss_cold and 125 C.
+
+.. figure:: trimmed_error.png
+
+   Error after the one-point trim at 30 C at each corner, from the model with the
+   block runs of that corner (``model_error``), self-heating included.
+
 The 128-cycle error is mostly quantisation, since one count is 5.5 to 6 C. Every
 corner counts alike except ss_cold at 27 C, which counts one fewer. The
 specification's phase margin row is judged at each corner's own temperature, where
@@ -450,8 +503,10 @@ it reads 74.3, 86.5 and 68.8 deg. The front-end core passed DRC with no violatio
 in the kit's KLayout deck (density and antenna rules are not run on a lone cell) and
 LVS with 50 devices and 7 ports matched.
 
-No transistor run carries the npn13G2 self-heating. A DC sweep at tt reads dVBE
-0.03 to 0.11 % higher without it, which is 0.05 to 0.2 C of reading.
+No transistor run carries the npn13G2 self-heating. The model adds it back in the
+trimmed error from DC sweeps with and without it, where it lowers dVBE by 18 to
+24 uV at tt (about 0.04 %), and leaves it out where it is compared with the
+transistors.
 
 
 Circuit
