@@ -20,8 +20,9 @@ test: rtl
 	$(MAKE) ctrl-test
 
 # Run every configuration whole, then show the time of each bench and what stays open
-# Both configurations simulate build/extracted/fe_core_selft0.spice, which extract writes
-signoff: rtl extract
+# Both configurations simulate build/extracted/fe_core_selft0.spice, which extract writes;
+# the flow bench times and measures the routed controller that flow builds
+signoff: rtl extract flow
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
