@@ -273,12 +273,13 @@ The source column tells what was simulated. *Extracted* means fe_core from its
 extracted layout (signoff's extraction with the npn13G2 self-heating network turned
 off, as in the schematic) and every other block from its schematic. *Schematic*
 means a bench without fe_core. *Layout* means a measurement of the drawn GDS. The
-run column is *CI* for the CI run of commit 4ba2a0c on 2026-12-25, which ran
+run column is *CI* for the CI run of commit 33d6900 on 2026-12-25, which ran
 ``signoff run`` on ``signoff/seatherm.toml`` and ``signoff/fe_core.toml``. Its figures
 are in each configuration's ``report.json`` and ``spec/values.csv``, and the
-per-corner values of the conversion and loop benches in their run logs. *Bench*
-marks the runs of the previous section. Limits are the specification's, or the
-project's own where marked (p).
+per-corner values of the conversion and loop benches in their run logs. Every
+transistor figure that it shares with the earlier CI run of commit 4ba2a0c, from
+whose logs the trim plot was drawn, is the same. Limits are the specification's, or
+the project's own where marked (p).
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +329,7 @@ project's own where marked (p).
      - in the power row
      - uW
      - layout (OpenSTA)
-     - flow
+     - CI
    * - Error after one-point trim at 30 C, 16384-cycle conversions
      - -40 to 125 C, every 5 C
      - 1.19
@@ -337,7 +338,7 @@ project's own where marked (p).
      - at most 2.5 (1.5 stretch)
      - C
      - model
-     - model
+     - CI
    * - Trim code taken at 30 C
      - default 32
      - 27
@@ -346,16 +347,16 @@ project's own where marked (p).
      -
      -
      - model
-     - model
+     - CI
    * - Model count against the transistor count, 128 cycles
-     - 27 C
-     - 0
-     -
-     -
+     - -40 / 27 / 125 C
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
      - at most 1
      - count
      - model and extracted
-     - model
+     - CI
    * - Trim range, lowest code above the default
      - 30 C
      - 10.44
@@ -442,10 +443,10 @@ project's own where marked (p).
      - 2.56
      - 2.45
      - 2.56
-     -
+     - at most 10 (p)
      - us
      - extracted
-     - bench
+     - CI
    * - OTA loop phase margin, worst of phase 1, phase 2 with Cd and with Cv
      - -40, 27 and 125 C
      - 71.2
@@ -483,9 +484,8 @@ project's own where marked (p).
      - layout
      - CI
 
-The rows marked *model* come from ``signoff sim`` of the ``model_error`` bench at
-each corner and of the ``conversion`` bench at tt and 27 C on the tree of commit
-6dbe1f1; *flow* is ``make flow`` on the same tree. The trimmed error is mostly a
+The rows of the model and the controller come from the CI run of commit 33d6900 on
+2026-12-25 (``model_error``, ``conversion`` and ``flow`` benches). The trimmed error is mostly a
 gain error that grows with the distance from 30 C: the charge steps of Cd come out
 0.3 to 0.6 % below 7/6 of the DC dVBE, and those of Cv 0.1 to 0.4 % beyond 1/6 of
 VBE, while the fixed transfer was fitted to the DC values. The stretch figure of

@@ -293,6 +293,6 @@ Self-heating sweep stalled on the dummy bipolars
 ff_hot integrator runs stopped at -40 C
    The charge runs at ff_hot and -40 C stopped with "timestep too small" on two
    nodes of the vcm cell's replica divider, at trtol 7 and at trtol 1 alike. The
-   integrator decks carry rshunt = 1e12, which puts 1 pA at 1 V on every node
-   (about 6 uV of Y in a cycle), and the runs pass. The transistor conversions at
+   integrator decks carry rshunt = 1e12, which draws 0.55 pA from X at VCM (under
+   3 uV of Y in a cycle), and the runs pass. The transistor conversions at
    ff_hot and -40 C pass without it, so the conversion deck was not changed.

@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 from transfer import TransferError, load, reading_of_count  # noqa: E402
 
 CYCLES = 128
-# From the README's simulation time: 2151 s at ss_cold, -40 C, alone on one core; the CI run
-# took about as long at every corner and temperature
-EXPECTED = "about 35 minutes"
+# From the README's simulation time: 2151 s at ss_cold, -40 C, alone on one core, and about
+# 4 minutes more for the model's block runs; the CI run took about as long at every corner
+EXPECTED = "about 40 minutes"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -79,10 +79,13 @@ def main(argv=None):
 
     print(f"demo: converting at {args.temp:g} C, corner {args.corner}; "
           f"expect {EXPECTED} of CPU", flush=True)
-    log = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
-           / f"{args.corner}_temp_{float(args.temp)}" / "run.log")
-    if log.is_file():
-        log.unlink()
+    folder = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
+              / f"{args.corner}_temp_{float(args.temp)}")
+    log = folder / "conversion.log"
+    report = folder / "command.log"
+    for old in (log, report):
+        if old.is_file():
+            old.unlink()
     command = ["signoff", "sim", "signoff/seatherm.toml", "conversion",
                "--corner", args.corner, "--at", f"temp={args.temp:g}"]
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -99,15 +102,15 @@ def main(argv=None):
         sys.stderr.write("".join(output))
         print("demo: the conversion run failed", file=sys.stderr)
         return 1
-    if not log.is_file():
-        print(f"demo: {log.relative_to(ROOT)} was not written", file=sys.stderr)
+    if not report.is_file():
+        print(f"demo: {report.relative_to(ROOT)} was not written", file=sys.stderr)
         return 1
-    found = figures(log.read_text(errors="replace"))
-    if "count" not in found:
-        print(f"demo: {log.relative_to(ROOT)} holds no count", file=sys.stderr)
+    found = figures(report.read_text(errors="replace"))
+    if "count" not in found or "model_count" not in found:
+        print(f"demo: {report.relative_to(ROOT)} holds no count", file=sys.stderr)
         return 1
     count = int(found["count"])
-    print(f"COUNT = {count} of {CYCLES} cycles")
+    print(f"COUNT = {count} of {CYCLES} cycles (the model counts {int(found['model_count'])})")
     print(f"reading = {reading_of_count(count, CYCLES, constants):.2f} C "
           f"(die at {args.temp:g} C, transistor level, front-end core from its extracted layout)")
     return 0

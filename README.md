@@ -81,41 +81,47 @@ with substrate and n-well ties, and the ports are labelled on metal in the top c
 
 ## Results
 
-Every figure below comes from `report.json` of `signoff run signoff/seatherm.toml`
-and `signoff run signoff/fe_core.toml` in the CI run of 2026-12-25 (`.ci/run` in a
-fresh clone of commit 0984186), and is the worst over the three corners (tt at 1.2 V
-and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 125 C) and over the
-temperatures that a row names. "Extracted" means that the run simulated fe_core
-from its extracted layout (with `selft=0`, see below) and every other block from
-its schematic; "schematic" means that the bench has no fe_core in it; "layout" means
-a measurement of the drawn GDS. The model and the controller's bench and flow are
-not built yet, so their rows stand in `signoff/pending`. After that run only this
-README, `signoff/pending`, `doc/design_notes.rst`, `tools/demo.py`'s stated run time, a comment
-in `bench/clkgen.sp` and `tools/run_times.py` (which now also reads the folders of command
-benches) changed; no circuit, bench statement or configuration did.
+Every figure below comes from `spec/values.csv` and `report.json` of `signoff run
+signoff/seatherm.toml` and `signoff run signoff/fe_core.toml` in the CI run of
+2026-12-25 (`.ci/run` in a fresh clone of commit 33d6900), and is the worst over the
+three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V
+and 125 C) and over the temperatures that a row names. "Extracted" means that the
+run simulated fe_core from its extracted layout (with `selft=0`, see below) and every
+other block from its schematic; "schematic" means that the bench has no fe_core in
+it; "layout" means a measurement of a drawn GDS; "model" means the real-number model
+with the parameters that block runs on the extracted front end gave at the same
+corner. After that run only this README, `doc/datasheet.rst`, `doc/design_notes.rst`,
+`signoff/pending` and `tools/demo.py` (which reads the conversion bench's new logs)
+changed.
 
 | Row | Limit | Result (worst, where) | Source | Status |
 |---|---|---|---|---|
+| trimmed_error: after a one-point trim at 30 C, 16384 cycles, -40 to 125 C | 2.5 C | 1.19 / 1.82 / 0.90 C at tt / ss_cold / ff_hot | model | met |
+| trimmed_error_stretch | 1.5 C | 1.82 C (ss_cold, at 125 C) | model | missed (stretch, gates nothing) |
+| model_match: transistor and model counts, 128 cycles, 9 points | 1 count | 0 at every point | model and extracted | met |
 | conversion_typical: 128-cycle error at tt, -40/27/125 C | 7 C | 2.21 / 1.15 / 1.56 C | extracted | met |
 | conversion_corners: 128-cycle error, every corner | 13 C | 4.61 C (ss_cold at 27 C) | extracted | met |
-| power at tt, 27 C | 85 uW | 40.0 uW (transistors only) | extracted | met; the controller's share is pending |
+| power at tt, 27 C, controller included | 85 uW | 44.5 uW (40.0 analog, 4.46 controller) | extracted, and the routed controller | met |
 | trim_range_down, trim_range_up at 30 C | 8 C | 10.35 C, 8.94 C (ss_cold) | extracted | met |
 | trim_step at 30 C | 0.6 C | 0.468 C (tt) | extracted | met |
 | supply_sensitivity at 27 C | 0.3 C | 0.047 C (ss_cold) | extracted | met |
 | dvbe_spread, 30 samples at tt, 27 C | 0.25 % | 0.152 % | extracted | met |
 | gradient_residue: 100 mW at 200 um, worst angle | 0.05 C | 0.0094 C (ff_hot) | layout and extracted | met |
 | integrator_phase_margin | 60 deg | 68.8 deg (ff_hot) | schematic | met |
-| bias_startup | 20 us | 0.26 us (ss_cold) | schematic | met |
+| bias_startup | 20 us | 0.26 us (ss_cold) | extracted | met |
+| logic_bench: failures of the bench around the model | 0 | 0 | RTL and model | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | synthesised netlist | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 297.46 ns, 0.124 ns | routed controller | met |
 | core_dvbe_spread (`signoff/fe_core.toml`), 30 samples at tt, 27 C | 0.25 % | 0.152 % | extracted | met |
 | core_area (stretch, reported only) | | 7155 um2 | layout | reported |
-| trimmed_error, model_match | | | | not built (model) |
-| logic_bench, logic_reset, flow rows | | | | not built |
 
 The project adds rows of its own for the findings of the design review:
 
 | Row | Limit | Result (worst, where) | Source | Status |
 |---|---|---|---|---|
 | count_match: Cv cycles against COUNT, 9 conversions | 0 | 0 | extracted | met |
+| trim_table_match: committed trim table against the tt run | 0.05 C | 5e-7 C | extracted | met |
+| trim_settling: VBE and dVBE within 0.05 C after a TRIM change to and from the lowest code | 10 us | 2.56 us (tt) | extracted | met |
 | trim_monotonic: backward trim steps at 30 C | 0 | 0 | extracted | met |
 | trim_step_mismatch: largest trim step, 10 mismatch samples at tt, 30 C | 0.6 C | 0.495 C | extracted | met |
 | trim_monotonic_mismatch: backward steps, the same 10 samples | 0 | 0 | extracted | met |
@@ -130,18 +136,40 @@ The project adds rows of its own for the findings of the design review:
 | kit_rules: LU.b and wide-line spacing violations | 0 | 0 | layout | met |
 | lub_distance: farthest N+ point from a substrate tie | 20 um | 2.1 um | layout | met |
 
-The planted faults fail the checks that they aim at: the open start-up injector
-(`tests/faults/open_startup.patch`) gives a start-up of 366 us at ss_cold, caught by
-`bias_startup`, and the open ring-unit drain in the layout script fails LVS.
+The trim code that `model_error` takes at 30 C is 27, 22 and 29 at tt, ss_cold and
+ff_hot, from readings 1.36, 2.92 and 0.87 C low at the default code. The trimmed
+error is mostly a gain error that grows away from 30 C: the charge steps of Cd come
+out 0.3 to 0.6 % below 7/6 of the DC dVBE to which the fixed transfer was fitted
+(`doc/design_notes.rst`). At ss_cold and ff_hot the predicted shifts of that
+corner's codes differ from the tt table by up to 0.10 and 0.07 C, well below a trim
+step, which is why one table serves every part.
 
-At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is 31.8,
-40.0 and 54.1 uW. ss_cold counts 48 at 27 C, the largest error; the other corner
-counts equal tt's.
+Both configurations end in `SIGNOFF PASS` in that run. The planted faults fail the
+checks that they aim at: the open start-up injector (`tests/faults/open_startup.patch`)
+gives a start-up of 366 us at one corner, caught by `bias_startup`; Cd one unit short
+(`tests/faults/short_cd.patch`) gives a trimmed error of 18.9 to 20.3 C, caught by
+`trimmed_error`; the last decision left out of COUNT
+(`tests/faults/count_drops_last.patch`) gives 5 failures of the logic bench; and the
+open ring-unit drain in the layout script fails LVS.
+
+What stays open is in `signoff/pending`: the stretch figure of the trimmed error at
+ss_cold, the controller's power against the plan's 1 uA (`controller_power_budget`,
+the power row itself holds), the 3 sigma error after trim from mismatch-sampled
+block runs fed to the model (`mismatch_budget`, not run: each sample of the block
+runs takes about 8 minutes of CPU), the conversion's CPU time and CI's time, the
+crossing miss of `cd_charge_error`, and the two items where this project departs
+from or cannot use signoff's own flow.
+
+At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is
+36.2, 44.5 and 58.5 uW with the controller's 4.46 uW. ss_cold counts 48 at 27 C, the
+largest error; the other corners count as tt does. The model counts the same at
+every one of the nine points.
 
 The six crossings of process, passives, supply and temperature that the corners
 leave out (`make crossings`, outside CI) are in `doc/crossings.rst`: 71 of 72 runs
 meet their rows; `cd_charge_error` is missed at ss MOS with bcs passives, 1.14 V and
-125 C (0.0214 %), listed in `signoff/pending` as `crossing_cd_charge_error`.
+125 C (0.0214 %), listed in `signoff/pending` as `crossing_cd_charge_error`. The
+crossings were run before the model and the new benches of this landing.
 
 ## Layout of the front-end core
 
@@ -162,7 +190,7 @@ signoff's own extraction with `selft=0` added on each of the 25 npn13G2 by
 `tools/extracted_selft.py`, whose test shows that nothing else changes. This is a
 deviation from signoff's flow and stands in `signoff/pending` as
 `fe_core_selft_extraction`; no transistor run carries self-heating, which the model
-must add back (`model_self_heating`).
+adds back in `model_error` from DC sweeps with and without it.
 
 Two of the kit's rules are measured by `layout/kit_rules.py` on the drawn GDS: every
 part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and
@@ -277,60 +305,66 @@ about 300 s is not met: `conversion_cpu` in `signoff/pending`, with its attempts
 
 ## CI time
 
-`.ci/run` in a fresh clone took 80 (4777 s) minutes on this 8-core machine (with
-one more simulation beside it), and 408 (407 min user and 1 min system) minutes of CPU in all (bash's `times`
-at its end). After the signoff runs, `make check` prints the time of each bench from
-its run folders (`tools/run_times.py`: the last write of each run's log less the
-write of its deck, one ngspice thread a run):
+`.ci/run` in a fresh clone of commit 33d6900 took 92 minutes (5498 s) on this 8-core
+machine and 509 minutes of CPU in all (bash's `times` at its end: 507 min user and
+1.5 min system). After the signoff runs, `make check` prints the time of each bench
+from its run folders (`tools/run_times.py`: the last write of each run's log less
+the write of its deck):
 
 | Bench | Runs | Time (s) | Longest run (s) |
 |---|---|---|---|
-| conversion | 9: three corners at -40, 27 and 125 C | 25676 | 3163 |
-| trim | 13: three corners at 30 C, and 10 mismatch samples at tt, 30 C | 553 | 65 |
-| charge | 3: three corners | 490 | 167 |
-| startup | 3: three corners | 222 | 77 |
-| fault open_startup | 3: startup at three corners on the patched copy | 187 | 64 |
-| offset | 3: three corners | 124 | 47 |
-| loop | 9: three corners at their own, -40 and 125 C | 91 | 14 |
-| clkgen | 3: three corners | 73 | 26 |
-| dvbe (fe_core) | 30 mismatch samples at tt, 27 C | 60 | 5 |
-| dvbe (seatherm) | 30 mismatch samples at tt, 27 C | 41 | 2 |
-| vcm | 3: three corners | 24 | 8 |
-| comparator | 3: three corners | 18 | 7 |
-| gradient | 3: three corners | 16 | 6 |
-| dvbe_codes | 3: three corners | 9 | 3 |
-| supply | 3: three corners | 9 | 4 |
-| fault open_bank_drain (fe_core) | 1: the layout rebuilt, judged by LVS | 5 | 5 |
+| conversion | 9: three corners at -40, 27 and 125 C, each with its block runs and the model | 25249 | 3129 |
+| model_error | 3: three corners, block runs and 35 model conversions of 16384 cycles | 1465 | 509 |
+| fault short_cd | 3: model_error at three corners on the patched copy | 747 | 258 |
+| charge | 3: three corners | 649 | 226 |
+| trim | 13: three corners at 30 C, and 10 mismatch samples at tt, 30 C | 567 | 53 |
+| startup | 3: three corners | 230 | 81 |
+| fault open_startup | 3: startup at three corners on the patched copy | 158 | 56 |
+| offset | 3: three corners | 131 | 46 |
+| loop | 9: three corners at their own, -40 and 125 C | 127 | 16 |
+| clkgen | 3: three corners | 87 | 34 |
+| trim_settling | 3: three corners | 48 | 17 |
+| dvbe (fe_core) | 30 mismatch samples at tt, 27 C | 41 | 3 |
+| dvbe (seatherm) | 30 mismatch samples at tt, 27 C | 37 | 2 |
+| vcm | 3: three corners | 37 | 15 |
+| comparator | 3: three corners | 30 | 14 |
+| gradient | 3: three corners | 13 | 5 |
+| dvbe_codes | 3: three corners | 8 | 3 |
+| supply | 3: three corners | 7 | 2 |
+| fault open_bank_drain (fe_core) | 1: the layout rebuilt, judged by LVS | 4 | 4 |
+| flow | 1: the routed controller timed and measured again | 3 | 3 |
+| logic | 1: the bench around the model and the reset test | 3 | 3 |
+| fault count_drops_last | 1: the logic bench on the patched copy | 1 | 1 |
 | kit_rules | 1: the drawn GDS | 1 | 1 |
 | ctrl_cosim | 1: tt | 0 | 0 |
-| all | 124 | 27599 (460 min) | |
+| all | 136 | 29645 (494 min) | |
 
-DRC, LVS and extraction of fe_core took 13, 2 and 2 s more (signoff's own report).
-The times are wall times: with nine conversions on eight cores and one more
-simulation beside them, each ran slower than alone, so the sum exceeds the CPU
-time of the whole run. The CI log printed this table without the two command
-benches, gradient and kit_rules; `tools/run_times.py` now reads their folders too,
-and the rows above are its output on the same run folders.
+Before signoff, `make flow` took the controller through the OpenROAD flow (145 s of
+CPU in the tools). The times are wall times: eight conversions ran at once on eight
+cores, each slower than alone, and the ninth ran after them, alone, which alone
+accounts for about 30 minutes of the run. The block runs add about 230 s of CPU to
+each conversion point (the comparator threshold search 170 s, one charge run 40 s).
 
 The conversions take most of it. The plan asks for at most 30 minutes on 8 cores
 and about 200 CPU minutes, so that CI also finishes on a 2-core machine within 120
-minutes; neither is met. On 2 cores this CI would take about 3.5 hours. This stands in
+minutes; neither is met. On 2 cores this CI would take about 4 hours. This stands in
 `signoff/pending` as `ci_time`, together with `conversion_cpu`, which is where the
 time goes.
 
 ## Using it
 
 You need the tools of this machine kind: ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with
-NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, KLayout with its Python module, Magic and Netgen, Python 3 with NumPy
+(and matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command, which is installed on the machine and is not part of this repository.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the controller and the extracted core and runs one 128-cycle transistor-level conversion at 27 C (`make demo TEMP=-40` for another temperature), printing the simulated time every 10 us, then COUNT and the reading; it states its expected run time, about 35 minutes of CPU at each corner |
-| `make check` | what CI runs: the unit tests, the controller test in Icarus, the layout and its extraction, and `signoff run` whole on each configuration in `signoff/`, then the time of each bench and `signoff/pending` |
+| `make demo` | builds the controller and the extracted core and runs the `conversion` bench at 27 C (`make demo TEMP=-40` for another temperature): one 128-cycle transistor-level conversion, printing the simulated time every 10 us, then the model's block runs and its own conversion; it prints COUNT, the model's count and the reading, and states its expected run time, about 40 minutes of CPU at each corner |
+| `make check` | what CI runs: the unit tests, the controller test in Icarus, the layout and its extraction, the controller's flow, and `signoff run` whole on each configuration in `signoff/`, then the time of each bench and `signoff/pending` |
 | `make layout` | draws `build/layout/fe_core.gds` |
 | `make extract` | the layout, signoff's extraction of it, and the copy with `selft=0` |
 | `make layout-png` | redraws `doc/fe_core_layout.png` |
@@ -349,6 +383,7 @@ that come with the machine, calls `make check`, and prints its CPU time at the e
 
 ## Documents
 
+- `doc/datasheet.rst`: the user guide and datasheet, with its plots made by `tools/plots.py`.
 - `doc/design_review.rst`: the findings of the plan's reviews, with the test that covers each.
 - `doc/design_notes.rst`: failures met during the design, with cause and fix.
 - `doc/crossings.rst`: each block's shortest bench at the six crossings.
