@@ -47,13 +47,17 @@ def _drain(stream, sink):
     return reader
 
 
+PROGRESS = "conversion: progress:"
+
+
 def _show_progress(log, shown):
+    """Print the bench's new progress lines (its command log, which it flushes line by line)."""
     if not log.is_file():
         return shown
     lines = [line for line in log.read_text(errors="replace").splitlines()
-             if line.startswith("progress:")]
+             if line.startswith(PROGRESS)]
     for line in lines[shown:]:
-        print(f"demo: {line[len('progress:'):].strip()}", flush=True)
+        print(f"demo: {line[len(PROGRESS):].strip()}", flush=True)
     return len(lines)
 
 
@@ -81,11 +85,9 @@ def main(argv=None):
           f"expect {EXPECTED} of CPU", flush=True)
     folder = (ROOT / "build" / "signoff" / "seatherm.sim.conversion" / "spec" / "conversion"
               / f"{args.corner}_temp_{float(args.temp)}")
-    log = folder / "conversion.log"
     report = folder / "command.log"
-    for old in (log, report):
-        if old.is_file():
-            old.unlink()
+    if report.is_file():
+        report.unlink()
     command = ["signoff", "sim", "signoff/seatherm.toml", "conversion",
                "--corner", args.corner, "--at", f"temp={args.temp:g}"]
     with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -94,10 +96,10 @@ def main(argv=None):
         reader = _drain(process.stdout, output)
         shown = 0
         while process.poll() is None:
-            shown = _show_progress(log, shown)
+            shown = _show_progress(report, shown)
             time.sleep(5)
         reader.join()
-        shown = _show_progress(log, shown)
+        shown = _show_progress(report, shown)
     if process.returncode != 0:
         sys.stderr.write("".join(output))
         print("demo: the conversion run failed", file=sys.stderr)
