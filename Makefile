@@ -36,9 +36,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Refit the transfer after a new fe_dc sweep (alpha stays at 7 units of Cd)
+# Refit the transfer and the trim table to a typical-corner parameter file of the model
+# (alpha stays at 7 units of Cd); copy a new file from model_error's tt run first
 transfer:
-	$(PYTHON) tools/fit_transfer.py design/fe_dc_tt.csv --alpha 7 --source "design/fe_dc_tt.csv (fe_dc bench, tt)"
+	$(PYTHON) tools/balance.py design/model_params_tt.txt --out design/balance_tt.csv
+	$(PYTHON) tools/fit_transfer.py design/balance_tt.csv --balance --alpha 7 --source "design/balance_tt.csv (tools/balance.py, tt)"
+	$(PYTHON) tools/trim.py design/model_params_tt.txt
 
 # Each block's shortest bench once at the crossings, outside CI; rewrites doc/crossings.rst
 # The front-end benches simulate the extracted core, which extract writes

@@ -145,18 +145,22 @@ with the fixed transfer of every part:
      - 7
      - Cd/Cv, a ratio of whole cap_cmim units
    * - A
-     - 840.8346 C
+     - 839.0628 C
      - linear term
    * - B
-     - -272.0020 C
+     - -270.0347 C
      - offset
    * - C
-     - -143.6666 C
+     - -143.3361 C
      - quadratic term
 
-The constants are fitted by ``tools/fit_transfer.py`` to a DC sweep of VBE and dVBE at
-the typical corner and live in ``design/transfer.spice``, which the benches also read.
-The fit leaves at most 0.141 C over -40 to 125 C. The quadratic term is needed
+The constants are fitted by ``tools/fit_transfer.py`` to the counts of the model's
+16384-cycle conversions every degree from -40 to 125 C at the default code, with the
+block runs of the typical corner (``design/balance_tt.csv``), and live in
+``design/transfer.spice``, which the benches also read. The transfer therefore
+follows the charge that Cd and Cv move in a cycle, which comes out a few tenths of a
+percent away from the DC values of VBE and dVBE. The fit leaves at most 0.121 C over
+-40 to 125 C, of which one count in 16384 is 0.05 C. The quadratic term is needed
 because VBE + alpha dVBE is not flat in this kit, and a straight line would leave more
 than 1 C of curvature.
 

@@ -296,3 +296,18 @@ ff_hot integrator runs stopped at -40 C
    integrator decks carry rshunt = 1e12, which draws 0.55 pA from X at VCM (under
    3 uV of Y in a cycle), and the runs pass. The transistor conversions at
    ff_hot and -40 C pass without it, so the conversion deck was not changed.
+
+Trimmed error set by a transfer fitted to DC values (row trimmed_error_stretch)
+   The model read 1.19, 1.82 and 0.90 C after trim at tt, ss_cold and ff_hot in the
+   CI run of commit 33d6900, against the stretch 1.5 C. The transfer had been fitted
+   to the DC VBE and dVBE of the fe_dc sweep, but Cd moves 0.3 to 0.6 % less charge
+   than 7/6 of the DC dVBE, so even a typical part read 1.36 C low at 30 C. The trim
+   then moved VBE by a PTAT amount to cancel what was an error of the transfer, and
+   that left an error growing with the distance from 30 C (-0.69 C at -40 C,
+   +1.19 C at 125 C at tt). The transfer is now fitted to the counts that the model
+   gives every degree at the default code with the block runs of the tt corner of
+   that CI run (tools/balance.py, design/balance_tt.csv), and the trim table is made
+   again through it. Fed the block runs of that same CI run at each corner (a script
+   outside the project that repeats model_error's steps, with new DC sweeps at the
+   new trim codes), the model then read 0.12, 0.85 and 0.46 C after trim at tt,
+   ss_cold and ff_hot, with trim codes 32, 26 and 33. First attempt at the row.

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import balance  # noqa: E402
 import fit_transfer  # noqa: E402
 import transfer  # noqa: E402
 
@@ -115,6 +116,80 @@ class Fit(unittest.TestCase):
                 with redirect_stderr(io.StringIO()):
                     self.assertEqual(fit_transfer.main([str(path), "--out", str(out)]), 2)
                 self.assertFalse(out.exists())
+
+
+class FitBalance(unittest.TestCase):
+    def write_balance(self, folder, rows, header="temp_c,count,cycles"):
+        path = Path(folder) / "balance.csv"
+        path.write_text("# made by the test\n" + header + "\n" + "\n".join(",".join(map(str, row)) for row in rows)
+                        + "\n")
+        return path
+
+    def synthetic_counts(self, cycles=16384):
+        """Counts whose centred estimate of mu reads exactly the CONSTANTS transfer, to a count."""
+        temp, vbe, dvbe = synthetic_sweep()
+        mu = dvbe * 7 / (vbe + 7 * dvbe)
+        return [(t, int(round(m * (cycles - 1) + 0.5)), cycles) for t, m in zip(temp, mu)]
+
+    def test_fit_to_counts_recovers_known_constants(self):
+        print("fit_transfer: recovering a known transfer from counts")
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write_balance(folder, self.synthetic_counts())
+            out = Path(folder) / "transfer.spice"
+            with redirect_stderr(io.StringIO()):
+                self.assertEqual(fit_transfer.main([str(path), "--balance", "--alpha", "7", "--out", str(out)]), 0)
+            loaded = transfer.load(out)
+            # one count in 16384 is about 0.05 C, so the constants move by less than a degree
+            self.assertAlmostEqual(loaded["tr_a"], CONSTANTS["tr_a"], delta=1.0)
+            self.assertAlmostEqual(loaded["tr_b"], CONSTANTS["tr_b"], delta=0.5)
+            for temp, count, cycles in self.synthetic_counts():
+                self.assertAlmostEqual(transfer.reading_of_count(count, cycles, loaded), temp, delta=0.06)
+
+    def test_balance_needs_alpha(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write_balance(folder, self.synthetic_counts())
+            with redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+                fit_transfer.main([str(path), "--balance", "--out", str(Path(folder) / "transfer.spice")])
+
+    def test_garbled_balances_fail_and_write_nothing(self):
+        print("fit_transfer: rejecting garbled charge balances")
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "transfer.spice"
+            good = self.synthetic_counts()
+            cases = [
+                self.write_balance(folder, [(27, "x", 16384)] * 6),
+                self.write_balance(folder, [(27, 6000.5, 16384)] * 6),
+                self.write_balance(folder, good, header="temp_c,vbe_v,dvbe_v"),
+                self.write_balance(folder, good[:3]),
+                self.write_balance(folder, [(27, 17000, 16384)] * 6),
+                Path(folder) / "missing.csv",
+            ]
+            for path in cases:
+                with redirect_stderr(io.StringIO()):
+                    self.assertEqual(fit_transfer.main([str(path), "--balance", "--alpha", "7", "--out", str(out)]), 2)
+                self.assertFalse(out.exists())
+
+    def test_balance_refuses_other_corners_and_codes(self):
+        print("balance: refusing a parameter file of another corner or code")
+        source = (ROOT / "tests" / "cases" / "model_params_synthetic.txt").read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder) / "balance.csv"
+            cases = {"other_corner": source.replace("corner tt", "corner ss_cold", 1),
+                     "other_code": source.replace("temp_code 32", "temp_code 27", 1),
+                     "garbled": source.replace("corner tt", "corner", 1)}
+            for name, text in cases.items():
+                params = Path(folder) / f"{name}.txt"
+                params.write_text(text)
+                with redirect_stderr(io.StringIO()):
+                    self.assertEqual(balance.main([str(params), "--out", str(out), "--folder", folder]), 1, name)
+                self.assertFalse(out.exists())
+
+    def test_committed_constants_follow_the_committed_balance(self):
+        print("fit_transfer: design/transfer.spice against design/balance_tt.csv")
+        constants, _ = fit_transfer.fit_balance(balance.read_balance(ROOT / "design" / "balance_tt.csv"), 7)
+        committed = transfer.load()
+        for name in ("tr_a", "tr_b", "tr_c"):
+            self.assertAlmostEqual(committed[name], constants[name], delta=1e-3)
 
 
 class DemoArguments(unittest.TestCase):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fit the seatherm transfer constants from a front-end DC sweep."""
+"""Fit the seatherm transfer constants from the model's charge balance or a front-end DC sweep."""
 
 import argparse
 import csv
@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from transfer import CONSTANTS, TransferError  # noqa: E402
+import balance  # noqa: E402
+from transfer import CONSTANTS, TransferError, mu_of_count  # noqa: E402
 
 ALPHAS = range(4, 13)
 
@@ -38,12 +39,22 @@ def read_sweep(path):
     return data
 
 
-def fit_alpha(data, alpha):
-    temp, vbe, dvbe = data[:, 0], data[:, 1], data[:, 2]
-    mu = alpha * dvbe / (vbe + alpha * dvbe)
+def fit_mu(temp, mu, alpha):
     tr_c, tr_a, tr_b = np.polyfit(mu, temp, 2)
     residue = float(np.max(np.abs(temp - np.polyval([tr_c, tr_a, tr_b], mu))))
     return {"alpha": int(alpha), "tr_a": tr_a, "tr_b": tr_b, "tr_c": tr_c}, residue
+
+
+def fit_alpha(data, alpha):
+    temp, vbe, dvbe = data[:, 0], data[:, 1], data[:, 2]
+    return fit_mu(temp, alpha * dvbe / (vbe + alpha * dvbe), alpha)
+
+
+def fit_balance(rows, alpha):
+    """Fit T(mu) to counts, with mu estimated from each count as the benches read it."""
+    temp = np.array([row[0] for row in rows])
+    mu = np.array([mu_of_count(count, cycles) for _, count, cycles in rows])
+    return fit_mu(temp, mu, alpha)
 
 
 def fit(data, alpha=None):
@@ -72,15 +83,22 @@ def write(constants, residue, source, path, forced=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("sweep", help="CSV with temp_c, vbe_v and dvbe_v")
-    parser.add_argument("--alpha", type=int, help="force alpha instead of choosing it")
+    parser.add_argument("sweep", help="CSV with temp_c, vbe_v and dvbe_v, or with --balance temp_c, count and cycles")
+    parser.add_argument("--balance", action="store_true", help="fit to the model's counts of tools/balance.py")
+    parser.add_argument("--alpha", type=int, help="force alpha instead of choosing it (needed with --balance)")
     parser.add_argument("--source", help="name of the run to record in the header")
     parser.add_argument("--out", default=str(CONSTANTS))
     args = parser.parse_args(argv)
+    if args.balance and args.alpha is None:
+        parser.error("--balance needs --alpha, the ratio that the counts were made with")
     try:
-        data = read_sweep(args.sweep)
-        constants, residue = fit(data, args.alpha)
-    except TransferError as error:
+        if args.balance:
+            data = balance.read_balance(args.sweep)
+            constants, residue = fit_balance(data, args.alpha)
+        else:
+            data = read_sweep(args.sweep)
+            constants, residue = fit(data, args.alpha)
+    except (TransferError, balance.BalanceError) as error:
         print(f"fit_transfer: {error}", file=sys.stderr)
         return 2
     print(f"fit_transfer: {len(data)} points, alpha = {constants['alpha']}, "

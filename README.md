@@ -19,8 +19,11 @@ of ones is
     mu = alpha*dVBE / (VBE + alpha*dVBE)
 
 and the reading is T = A*mu + B + C*mu^2. The constants live in
-`design/transfer.spice`, fitted by `tools/fit_transfer.py` on the `fe_dc` sweep of
-the front end (`make transfer`). A conversion of N cycles that returns COUNT reads
+`design/transfer.spice`, fitted by `tools/fit_transfer.py` to the counts that the
+real-number model gives every degree from -40 to 125 C at the default code with the
+typical corner's block runs (`design/balance_tt.csv`, `make transfer`), so they follow
+the charge that Cd and Cv move in a cycle rather than the DC values of VBE and dVBE.
+A conversion of N cycles that returns COUNT reads
 mu = (COUNT - 0.5)/(N - 1), the centre of the interval that a count started from a
 zero state can stand for.
 
@@ -370,7 +373,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make layout-png` | redraws `doc/fe_core_layout.png` |
 | `make crossings` | each block's shortest bench at the six crossings, outside CI; rewrites `doc/crossings.rst` |
 | `make rtl` | builds the controller into `build/rtl/seatherm_ctrl.so` with `ngspice vlnggen` |
-| `make transfer` | refits `design/transfer.spice` from `design/fe_dc_tt.csv` |
+| `make transfer` | refits `design/transfer.spice` and `design/trim_table.csv` to `design/model_params_tt.txt` through the model's charge balance |
 | `make flow` | the controller through the OpenROAD flow, about 3 minutes; `make flow-power` also renews `flow/controller_power.txt` |
 | `make logic` | the controller's bench around the model and its reset test |
 | `python3 tools/trim.py PARAMS` | rewrites `design/trim_table.csv` from a tt parameter file of `bench/model_blocks.py` |
