@@ -6,7 +6,7 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 
 # Read the cells as black boxes, then the RTL
 read_liberty -lib $liberty
-read_slang $::env(SEATHERM_RTL) --top seatherm_ctrl
+read_slang -D SYNTHESIS $::env(SEATHERM_RTL) --top seatherm_ctrl
 
 # Map to the kit's cells
 synth -top seatherm_ctrl -flatten
