@@ -54,22 +54,33 @@ module seatherm_ctrl (
     // Each register group is clocked only in the cycles where one of its registers can
     // change, so the registers below keep the plain load conditions of an ungated design.
     // A counter segment above the lowest counts only on a carry out of the bits below it.
-    wire control_load = (START ^ start_seen) | restart | finish;
-    wire [2:0] cycle_load = {3{start_edge}} | {advance & (&cycle[4:0]), advance & (&cycle[1:0]), counted};
-    wire [2:0] ones_load  = {3{start_edge}} | ({3{advance & D}} & {&ones[4:0], &ones[1:0], 1'b1});
+    wire control_load      = (START ^ start_seen) | restart | finish;
+    wire cycle_low_load    = start_edge | counted;
+    wire cycle_middle_load = start_edge | (advance & (&cycle[1:0]));
+    wire cycle_high_load   = start_edge | (advance & (&cycle[4:0]));
+    wire ones_low_load     = start_edge | (advance & D);
+    wire ones_middle_load  = start_edge | (advance & D & (&ones[1:0]));
+    wire ones_high_load    = start_edge | (advance & D & (&ones[4:0]));
 
     // Clock tree
     // Everything moves on the falling edge, while the analog side is in phase 2. CLK is
     // inverted once here, and every register is a rising-edge flip-flop on a gated copy.
-    logic       clock_n;
-    logic       control_clock;
-    logic [2:0] cycle_clock;
-    logic [2:0] ones_clock;
+    // A gate whose enable implies that of another gate takes its clock from that gate's
+    // output, so that it sees a clock edge only in the cycles where it may pass one.
+    logic clock_n;
+    logic control_clock;
+    logic cycle_low_clock, cycle_middle_clock, cycle_high_clock;
+    logic ones_low_clock, ones_middle_clock, ones_high_clock;
 
     seatherm_clock_inverter root (.A(CLK), .Y(clock_n));
+
     seatherm_clock_gate control_gate (.CLK(clock_n), .GATE(control_load), .GCLK(control_clock));
-    seatherm_clock_gate cycle_gate[2:0] (.CLK(clock_n), .GATE(cycle_load), .GCLK(cycle_clock));
-    seatherm_clock_gate ones_gate[2:0] (.CLK(clock_n), .GATE(ones_load), .GCLK(ones_clock));
+    seatherm_clock_gate cycle_low_gate (.CLK(clock_n), .GATE(cycle_low_load), .GCLK(cycle_low_clock));
+    seatherm_clock_gate cycle_middle_gate (.CLK(cycle_low_clock), .GATE(cycle_middle_load), .GCLK(cycle_middle_clock));
+    seatherm_clock_gate cycle_high_gate (.CLK(cycle_middle_clock), .GATE(cycle_high_load), .GCLK(cycle_high_clock));
+    seatherm_clock_gate ones_low_gate (.CLK(cycle_low_clock), .GATE(ones_low_load), .GCLK(ones_low_clock));
+    seatherm_clock_gate ones_middle_gate (.CLK(ones_low_clock), .GATE(ones_middle_load), .GCLK(ones_middle_clock));
+    seatherm_clock_gate ones_high_gate (.CLK(ones_middle_clock), .GATE(ones_high_load), .GCLK(ones_high_clock));
 
     // Start, stop and result
     always_ff @(posedge control_clock or negedge RST_N) begin
@@ -101,7 +112,7 @@ module seatherm_ctrl (
     end
 
     // Bitstream and cycle counter
-    always_ff @(posedge cycle_clock[0] or negedge RST_N) begin
+    always_ff @(posedge cycle_low_clock or negedge RST_N) begin
         if (!RST_N) begin
             BS        <= 1'b0;
             cycle_low <= '0;
@@ -114,7 +125,7 @@ module seatherm_ctrl (
         end
     end
 
-    always_ff @(posedge cycle_clock[1] or negedge RST_N) begin
+    always_ff @(posedge cycle_middle_clock or negedge RST_N) begin
         if (!RST_N)
             cycle_middle <= '0;
         else if (start_edge)
@@ -123,7 +134,7 @@ module seatherm_ctrl (
             cycle_middle <= cycle_next[4:2];
     end
 
-    always_ff @(posedge cycle_clock[2] or negedge RST_N) begin
+    always_ff @(posedge cycle_high_clock or negedge RST_N) begin
         if (!RST_N)
             cycle_high <= '0;
         else if (start_edge)
@@ -133,7 +144,7 @@ module seatherm_ctrl (
     end
 
     // Ones counter
-    always_ff @(posedge ones_clock[0] or negedge RST_N) begin
+    always_ff @(posedge ones_low_clock or negedge RST_N) begin
         if (!RST_N)
             ones_low <= '0;
         else if (start_edge)
@@ -142,7 +153,7 @@ module seatherm_ctrl (
             ones_low <= ones_next[1:0];
     end
 
-    always_ff @(posedge ones_clock[1] or negedge RST_N) begin
+    always_ff @(posedge ones_middle_clock or negedge RST_N) begin
         if (!RST_N)
             ones_middle <= '0;
         else if (start_edge)
@@ -151,7 +162,7 @@ module seatherm_ctrl (
             ones_middle <= ones_next[4:2];
     end
 
-    always_ff @(posedge ones_clock[2] or negedge RST_N) begin
+    always_ff @(posedge ones_high_clock or negedge RST_N) begin
         if (!RST_N)
             ones_high <= '0;
         else if (start_edge)
