@@ -25,9 +25,14 @@ export HOLD_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
-# Liberty's fanout limit of 8 holds on the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Build clock trees only on the three gated nets with more than 8 sinks, the fanout
+# limit of the kit's Liberty, which switch a few times per conversion. The root and the
+# gates that switch every cycle drive their 2 to 5 sinks directly. Buffering them, with
+# the delay buffers that balance latency across cascaded gates, cost more power than
+# the flip-flops themselves.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 \
+                  -dont_use_dummy_load -clk_nets "control_clock cycle_high_clock ones_high_clock"
 
 # Decap cells left out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
