@@ -86,6 +86,12 @@ class ResetTest(unittest.TestCase):
         print("logic: reset test on the synthesised netlist")
         self.assertEqual(logic.figure(self.clean, "unknown_outputs", "reset test"), 0)
 
+    def test_kit_clock_gates(self):
+        print("logic: the netlist gates its clocks with the kit's clock gate, not with latches")
+        cells = re.findall(r"^\s*(sg13g2_\w+)\s", self.netlist.read_text(), re.M)
+        self.assertEqual(cells.count("sg13g2_lgcp_1"), 7)
+        self.assertEqual([cell for cell in cells if cell.startswith("sg13g2_dl")], [])
+
     def test_every_output_starts_unknown(self):
         log = (self.work / "clean" / "reset.log").read_text()
         self.assertIn("outputs unknown before reset: 18", log)
