@@ -67,6 +67,8 @@ module seatherm_ctrl (
     // inverted once here, and every register is a rising-edge flip-flop on a gated copy.
     // A gate whose enable implies that of another gate takes its clock from that gate's
     // output, so that it sees a clock edge only in the cycles where it may pass one.
+    // The flow builds clock trees on control_clock, cycle_high_clock and ones_high_clock
+    // by name, and stops if one of them is renamed.
     logic clock_n;
     logic control_clock;
     logic cycle_low_clock, cycle_middle_clock, cycle_high_clock;
