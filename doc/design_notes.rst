@@ -296,3 +296,50 @@ ff_hot integrator runs stopped at -40 C
    integrator decks carry rshunt = 1e12, which draws 0.55 pA from X at VCM (under
    3 uV of Y in a cycle), and the runs pass. The transistor conversions at
    ff_hot and -40 C pass without it, so the conversion deck was not changed.
+
+Controller power of 4.46 uW against a budget of 1.2 uW
+   The kit has no falling-edge flip-flop, so each of the controller's 51
+   flip-flops was a rising-edge cell with a clock inverter of its own, and every one
+   was clocked in every cycle. CLK is now inverted once, and seven kit clock gates
+   (sg13g2_lgcp_1) clock each register group only in the cycles where one of its
+   registers can change. The start and result registers are clocked when START
+   changes, in the restart cycle and in the last cycle. The cycle and ones counters
+   have three segments each, and the upper two count only on a carry out of the bits
+   below. The ones counter is clocked only when D is 1. A gate whose enable implies
+   that of another gate takes its clock from that gate's output.
+
+   The registers keep the load conditions of the ungated design. ``make ctrl-test``
+   runs the controller in lockstep with a copy of the ungated one
+   (``tests/ctrl/seatherm_ctrl_ungated.sv``) in Icarus and in Verilator, for 300000
+   cycles of random inputs with restarts, short START pulses and resets, and compares
+   every pin twice a cycle. In simulation the gate is a latch and an AND gate. Under
+   ``SYNTHESIS`` it is the kit cell, so ``tests/logic/synth.tcl`` defines
+   ``SYNTHESIS`` as the stock flow does.
+
+   With the stock clock tree settings the routed controller took 1.79 uW, because
+   CTS buffered every gated net and added 42 delay buffers to balance the latency of
+   the cascaded gates. Clock trees of sg13g2_buf_1 are now built only on the three
+   gated nets with more than 8 sinks, the fanout limit of the kit's Liberty, and
+   these switch a few times per conversion.
+
+   The figures below come from ``flow/flow.py`` on commit 3aeddbc (before) and from
+   ``make flow`` on commit 42b04a0 (after). The split of the 1.06 uW by instance is
+   from OpenSTA's ``report_power -instances`` on the same routed netlist and activity.
+
+   ============================== ============ ============
+   Figure                         Before       After
+   ============================== ============ ============
+   Power (uW)                     4.46         1.06
+   Sequential (uW)                3.00         0.513
+   Clock network (uW)             1.24         0.269
+   Combinational (uW)             0.224        0.282
+   Setup slack, worst corner (ns) 297.4646     297.6556
+   Hold slack, worst corner (ns)  0.1244       0.0492
+   Cells without fill             380          350
+   ============================== ============ ============
+
+   Of the 1.06 uW, the flip-flops take 513 nW: 190 nW in the two lowest cycle bits,
+   88 nW in BS, 82 nW in the two lowest ones bits and 64 nW in the middle cycle
+   segment. The clock gates take 220 nW, the other logic 210 nW, the hold buffers
+   36 nW, the port buffers 36 nW and the clock tree buffers 9 nW. The flow copies the root inverter beside each of
+   the two gates that it drives, and the two copies take 40 nW.
