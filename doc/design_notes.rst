@@ -237,6 +237,74 @@ Cd charge error at ss MOS with bcs passives and 125 C
    at each corner; the fix must come from VBANK itself. Not fixed yet: listed as
    crossing_cd_charge_error in signoff/pending.
 
+Cd charge error at ss MOS with bcs passives and 125 C, second attempt
+   A reduced deck of the front end (bias, fe_trim, the extracted fe_core and
+   fe_steer, with Cd and Cv as fixed loads and ideal steering edges) reads 0.0201 %
+   at that crossing where the charge bench reads 0.0214 %, and its waveforms show
+   the cause. At ss MOS and 125 C the steering PMOS have about 0.55 V of gate drive,
+   because their sources sit near VBE. The one-unit switch to Q8 drops 145 mV where
+   the one to Q1 drops 83 mV, so at a swap the I1 drain moves by 13 mV while Q8
+   moves by 74 mV, and the I8 drains move by 33 mV. ``xkick`` on Q8 is sized for
+   seven units at the full swing (7 times 74 mV), while the bank's own net is 8
+   times 33 mV less 13 mV, about half of that. VBANK is therefore kicked the other
+   way, by 75 to 100 uV, and is still 20 uV off at the sampling instants. A
+   capacitor from VBANK to I1 does not balance it either, since 15 and 25 fF read
+   -0.024 and -0.012 % at tt but -0.018 and -0.016 % at the crossing (reduced deck).
+
+   Without ``xkick`` the kick is about 170 uV at tt, and the trim DAC's diode
+   restores VBANK with a time constant near 0.4 us (9.8 pF against 24 uS, from an AC
+   run of the reduced deck). That is close to the half cycle, where a smaller
+   capacitance raises the kick as much as it speeds the recovery. Parking the gates
+   of unselected exponent units at VDD cut VBANK to 6.4 pF and moved the error only
+   from -0.044 to -0.040 % at tt. A decoupling capacitor would have to bring the
+   ripple, which tends to the kick over the total capacitance, down about six times,
+   and a calculation from these two values puts that near 100 pF of cmim. Coupling
+   VBANK into the sinks' gates through 2 to 4 pF read -0.007 to -0.011 % but
+   stretched trim_settling to 30 us. Recovery therefore needs conductance, which the
+   diode only gets from current, and twice the DAC current still read -0.011 % at
+   tt.
+
+   The candidate runs every sink group and exponent group at three times its scale
+   (6 uA in the diode at the default code), parks the gates of unselected exponent
+   units at VDD through transmission gates, and has no ``xkick``. Its cascodes keep
+   their finger width, because single wide cascodes gave 1.6 % more bank current.
+   The front end then draws 14.8 uA at tt against 10.8 uA (reduced deck), over the
+   plan's 11 uA. cd_charge_error reads as follows. The figures before are from
+   ``signoff sim`` of the charge bench on the unchanged netlists, except the five
+   crossings other than ss_bcs_hot, which are from the Crossings document. The
+   candidate's are from ``signoff sim`` at the corners and ``tools/crossings.py``
+   with the front-end and charge benches at the crossings (extracted core).
+
+   ==============  ==========  =============
+   Point           Before (%)  Candidate (%)
+   ==============  ==========  =============
+   tt              0.0036      0.0036
+   ss_cold         0.0059      0.0130
+   ff_hot          0.0051      0.0011
+   slow_cold       0.0059      0.0130
+   fast_hot_low    0.0059      0.0019
+   ss_bcs_cold     0.0028      0.0033
+   ss_bcs_hot      0.0214      0.0012
+   ff_wcs_cold     0.0038      0.0052
+   ff_wcs_hot      0.0059      0.0003
+   ==============  ==========  =============
+
+   Every other figure of the trim, trim_settling, dvbe, dvbe_codes and supply
+   benches stays within its row at the three corners, and the longest trim_settling
+   falls from 2.56 to 0.82 us. The candidate misses at ss_cold and at slow_cold,
+   which is the same point, so it is not in the netlists.
+
+   A run of the charge deck at ss_cold with VBANK held by an ideal source at its
+   operating point reads 0.0038 to 0.0090 % over the five Cd cycles. Q1 is then
+   still about 1.3 uV above its final value at the end of phase 2, decaying with a
+   time constant near 120 ns, while Q8 at the same VBE has settled, so the remainder
+   comes from the integrator through Cd. ``xkick`` met ss_cold only because its
+   overcompensation of VBANK added about 1.2 uV to the sampled step there (reduced
+   deck). VBANK recovery alone therefore cannot meet the row at ss_cold with margin
+   until Q1 settles faster in phase 2. Note also that the charge bench keeps the DC
+   values of VBE to six digits, so its DC dVBE has a resolution of 1 uV, which is
+   0.0024 % at -40 C.
+
 Conversion still about seven times the planned CPU time
    With trtol back at 1, a 128-cycle conversion at ss_cold, -40 C takes 184952 time
    points and 664680 Newton iterations, as before issue 6, and 2151 s of CPU alone
