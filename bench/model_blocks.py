@@ -80,6 +80,7 @@ THRESHOLD_RESOLUTION = 0.25e-3  # V
 WORKERS = 2
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+HEATED_MODELS = ("npn13g2",)  # subcircuits that heated_netlist switches to selft=1
 
 FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|warning from checkvalid|can't evaluate", re.I | re.M)
@@ -212,7 +213,7 @@ def heated_netlist(text):
     for group in statements(lines):
         fields = " ".join(lines[index].lstrip("+") for index in group).split()
         names = [field for field in fields[1:] if "=" not in field]
-        if not fields or fields[0][:1] not in "xX" or not names or names[-1].lower() != "npn13g2":
+        if not fields or fields[0][:1] not in "xX" or not names or names[-1].lower() not in HEATED_MODELS:
             continue
         if fields[1].upper() == "VSS":
             continue
