@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TEMP ?= 27
 
-.PHONY: all rtl demo check test signoff pending transfer crossings flow flow-power logic clean
+.PHONY: all rtl demo check test signoff pending transfer crossings flow flow-power logic mismatch clean
 
 all: rtl
 
@@ -56,6 +56,14 @@ flow-power: flow
 
 logic:
 	$(PYTHON) bench/logic.py
+
+# Trimmed error of SAMPLES mismatch samples at tt through the model, outside CI; rewrites
+# doc/mismatch.rst. The signoff run of model_error gives the netlist, the header and the
+# nominal error_c that the script's own nominal run must meet.
+SAMPLES ?= 10
+mismatch: rtl extract
+	signoff sim signoff/seatherm.toml model_error --corner tt --out build/mismatch/signoff
+	$(PYTHON) bench/mismatch.py --reference build/mismatch/signoff/spec/model_error/tt --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -1,0 +1,665 @@
+#!/usr/bin/env python3
+"""Trimmed error of mismatch samples at tt."""
+
+import argparse
+import json
+import math
+import os
+import re
+import statistics
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model_blocks  # noqa: E402
+import model_error  # noqa: E402
+import model_run  # noqa: E402
+import transfer  # noqa: E402
+import trim  # noqa: E402
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+CORNER = "tt"
+DOC = ROOT / "doc" / "mismatch.rst"
+OUT = ROOT / "build" / "mismatch"
+SAMPLES = 10
+SLOTS = 3  # ngspice and model runs at once, over every sample
+REFERENCE_LIMIT = 0.01  # C, nominal run against the signoff bench
+DIE_LIMIT = 1e-6  # V, mismatch library against the sample netlist at the operating point
+
+# Kit subcircuits that draw mismatch: where the mismatch library defines them, the
+# element that carries the draw inside, and the drawn instance values with their
+# nominal library's values. The drawn copy takes each as mm_NAME.
+DEVICES = {
+    "sg13_lv_nmos": {"library": "sg13g2_moslv_mod_mismatch.lib", "element": "n.{path}.nsg13_lv_nmos",
+                     "values": {"w": None, "l": None, "delvto": 0.0, "factuo": 1.0}},
+    "sg13_lv_pmos": {"library": "sg13g2_moslv_mod_mismatch.lib", "element": "n.{path}.nsg13_lv_pmos",
+                     "values": {"w": None, "l": None, "delvto": 0.0, "factuo": 1.0}},
+    "npn13g2": {"library": "sg13g2_hbt_mod_mismatch.lib", "element": "q.{path}.qnpn13g2",
+                "values": {"area": 1.0}},
+    "cap_cmim": {"library": "capacitors_mod_mismatch.lib", "element": "c.{path}.c1",
+                 "values": {"scale": 1.0}},
+    "rppd": {"library": "resistors_mod_mismatch.lib", "element": "n.{path}.nr1",
+             "values": {"sw_mman": 0.0, "nsmm_rsh": 1.0, "nsmm_w": 1.0, "nsmm_l": 1.0}},
+}
+STEADY = ("cparasitic",)  # kit cells with no mismatch
+SUFFIX = "_drawn"
+
+# Die deck: every cell once, wired as in the charge runs, held in the reset state
+DIE_NODES = ("q1", "q8", "vbank", "i1", "i8", "ife", "iota", "ivcm", "vcm", "vcmp", "x", "y", "out")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+# Headers
+
+def read_header(path):
+    """The nominal signoff header of one corner: its text, corner name and supply."""
+    path = Path(path)
+    if not path.is_file():
+        raise MismatchError(f"{path}: no such file")
+    text = path.read_text()
+    lines = text.splitlines()
+    if not lines or not re.fullmatch(r"\*\s*\w+\s*", lines[0]):
+        raise MismatchError(f"{path}: the first line does not name the corner")
+    corner = lines[0][1:].strip()
+    vdd = re.findall(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", text, re.M | re.I)
+    if len(vdd) != 1:
+        raise MismatchError(f"{path}: no single '.param vdd=' line")
+    for section in MISMATCH_SECTIONS:
+        found = re.findall(rf"^\.lib\s+\S*/{re.escape(section)}\s+(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MismatchError(f"{path}: no single .lib line for {section}")
+        if found[0].endswith("_mismatch"):
+            raise MismatchError(f"{path}: {section} is already the mismatch section")
+    if len(re.findall(r"^\.option\s.*\bseed=\d+", text, re.M)) != 1:
+        raise MismatchError(f"{path}: no single '.option seed=' line")
+    return text, corner, float(vdd[0])
+
+
+def mismatch_header(text, seed):
+    """The header with the kit's mismatch sections and the seed, as signoff writes a sample's."""
+    if not isinstance(seed, int) or seed < 1:
+        raise MismatchError(f"seed {seed!r} is not a whole number from 1")
+    for section in MISMATCH_SECTIONS:
+        text = re.sub(rf"^(\.lib\s+\S*/{re.escape(section)}\s+\S+?)\s*$", r"\1_mismatch", text, flags=re.M)
+    return re.sub(r"^(\.option\s.*\bseed=)\d+", rf"\g<1>{seed}", text, flags=re.M)
+
+
+def reference_error(path):
+    """error_c as the signoff model_error bench printed it in its command log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MismatchError(f"{path}: no such file")
+    found = re.findall(rf"^error_c = ({NUMBER})\s*$", path.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise MismatchError(f"{path}: error_c printed {len(found)} times, expected once")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise MismatchError(f"{path}: error_c is not finite")
+    return value
+
+
+# Netlists
+
+def statements(text):
+    """Statements of a SPICE text with their '+' lines joined, comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not joined:
+                raise MismatchError("a '+' line continues nothing")
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def instance(statement):
+    """Name, nodes, subcircuit and parameter fields of an X line."""
+    fields = statement.split()
+    if "=" in fields or any(field.startswith("=") or field.endswith("=") for field in fields):
+        raise MismatchError(f"parameters with spaces around '=' are not read: {statement}")
+    names = [field for field in fields[1:] if "=" not in field]
+    if not names:
+        raise MismatchError(f"instance with no subcircuit: {statement}")
+    parameters = fields[1 + len(names):]
+    if any("=" not in field for field in parameters):
+        raise MismatchError(f"a node follows a parameter: {statement}")
+    return fields[0], names[:-1], names[-1], parameters
+
+
+def subcircuits(text):
+    """Subcircuits of a netlist as {lower name: (header, [statements])}."""
+    cells = {}
+    current = None
+    for statement in statements(text):
+        word = statement.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise MismatchError(f"subcircuit {current} holds another")
+            current = statement.split()[1].lower()
+            if current in cells:
+                raise MismatchError(f"subcircuit {current} is defined twice")
+            cells[current] = (statement, [])
+        elif word == ".ends":
+            if current is None:
+                raise MismatchError(".ends outside a subcircuit")
+            current = None
+        elif current is not None:
+            cells[current][1].append(statement)
+    if current is not None:
+        raise MismatchError(f"subcircuit {current} has no .ends")
+    return cells
+
+
+def die_cells(cells, instances):
+    """The die deck's instances of the netlist's top cells, each of which it must hold exactly once."""
+    used = set()
+    for _, body in cells.values():
+        for statement in body:
+            if statement[0] in "xX":
+                used.add(instance(statement)[2].lower())
+    tops = [cell for cell in cells if cell not in used]
+    dies = {name: cell for name, cell in instances.items() if cell in tops}
+    for cell in tops:
+        count = list(dies.values()).count(cell)
+        if count != 1:
+            raise MismatchError(f"the die deck holds {count} instances of the top cell {cell}, expected one")
+    return dies
+
+
+def die_devices(cells, tops):
+    """(path, kit subcircuit) of every device that draws mismatch, under the die's top instances."""
+    devices = []
+
+    def walk(cell, path, trail):
+        for statement in cells[cell][1]:
+            if statement[0] not in "xX":
+                continue
+            name, _, model, _ = instance(statement)
+            key = model.lower()
+            where = f"{path}.{name.lower()}"
+            if key in DEVICES:
+                devices.append((where, key))
+            elif key in cells:
+                if key in trail:
+                    raise MismatchError(f"subcircuit {key} instantiates itself")
+                walk(key, where, trail + (key,))
+            elif key not in STEADY:
+                raise MismatchError(f"{where}: kit cell {model} is not known to draw or not draw mismatch")
+
+    for name, cell in tops.items():
+        if cell not in cells:
+            raise MismatchError(f"the die deck's {name} is a {cell}, which the netlist lacks")
+        walk(cell, name, (cell,))
+    return devices
+
+
+def value_names(devices):
+    """The ngspice names of every drawn value, as {path: {value: '@element[value]'}}."""
+    return {path: {name: f"@{DEVICES[kind]['element'].format(path=path)}[{name}]" for name in DEVICES[kind]["values"]}
+            for path, kind in devices}
+
+
+def draws(text, devices, source):
+    """{path: {value: number}} for every device, from the values that the die deck printed."""
+    names = value_names(devices)
+    printed = model_blocks.parse_named(text, [name for values in names.values() for name in values.values()],
+                                       source)
+    return {path: {value: printed[name] for value, name in values.items()} for path, values in names.items()}
+
+
+def drawn_library(models):
+    """The kit's mismatch subcircuits renamed with SUFFIX, each random draw an instance parameter."""
+    models = Path(models)
+    blocks = []
+    for kind, device in DEVICES.items():
+        path = models / device["library"]
+        if not path.is_file():
+            raise MismatchError(f"{path}: no such file")
+        text = path.read_text(errors="replace")
+        match = re.search(rf"^\.subckt\s+{kind}\s[^\n]*\n.*?^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
+        if not match:
+            raise MismatchError(f"{path}: no subcircuit {kind}")
+        block = match.group(0)
+        first, rest = block.split("\n", 1)
+        defaults = " ".join(f"mm_{name}={0 if nominal is None else nominal:g}"
+                            for name, nominal in device["values"].items())
+        first = re.sub(rf"^\.subckt\s+{kind}\b", f".subckt {kind}{SUFFIX}", first, flags=re.I) + " " + defaults
+
+        # each drawn value from its instance parameter
+        count = 0
+        for name in device["values"]:
+            if name == "sw_mman":
+                rest, hits = re.subn(r"\bsw_mman=1\b", "sw_mman='mm_sw_mman'", rest)
+            elif name == "area":
+                rest, hits = re.subn(r"^\.param\s+qarea='agauss\([^']*\)'", ".param qarea='mm_area'", rest,
+                                     flags=re.M)
+            elif name == "scale":
+                rest = re.sub(r"^\.param\s+cap_carea_mm='agauss\([^']*\)'\s*$", "", rest, flags=re.M)
+                rest, hits = re.subn(r"scale='\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'", "scale='mm_scale'",
+                                     rest)
+            else:
+                rest, hits = re.subn(rf"\b{name}='a?gauss\([^']*\)'", f"{name}='mm_{name}'", rest)
+            if hits == 0:
+                raise MismatchError(f"{path}: {kind} has no draw of {name} in the expected form")
+            count += hits
+        if re.search(r"\ba?gauss\(|cap_carea_mm", rest):
+            raise MismatchError(f"{path}: {kind} keeps a random draw that is not read")
+        rest = re.sub(r"^(\s*\.include\s+)(\S+)", lambda m: m.group(1) + str(models / m.group(2)), rest, flags=re.M)
+        blocks.append(f"* {kind} from {device['library']}, {count} draws as parameters\n{first}\n{rest}\n")
+    return "".join(blocks)
+
+
+def format_value(value):
+    return repr(float(value))
+
+
+def sample_netlist(text, tops, values, library):
+    """The netlist with the die's cells uniquified and every device on the drawn library with its values."""
+    cells = subcircuits(text)
+    written = []
+
+    def emit(cell, name, path):
+        header = cells[cell][0].split()
+        header[1] = name
+        body = [" ".join(header)]
+        for statement in cells[cell][1]:
+            if statement[0] not in "xX":
+                body.append(statement)
+                continue
+            instance_name, nodes, model, parameters = instance(statement)
+            key = model.lower()
+            where = f"{path}.{instance_name.lower()}"
+            if key in DEVICES:
+                drawn = " ".join(f"mm_{value}={format_value(number)}" for value, number in values[where].items())
+                body.append(" ".join([instance_name, *nodes, key + SUFFIX, *parameters, drawn]))
+            elif key in cells:
+                unique = f"{key}__{where.replace('.', '_')}"
+                emit(key, unique, where)
+                body.append(" ".join([instance_name, *nodes, unique, *parameters]))
+            else:
+                body.append(statement)
+        body.append(f".ends {name}")
+        written.append("\n".join(body))
+
+    for name, cell in tops.items():
+        emit(cell, cells[cell][0].split()[1], name)
+
+    # other subcircuits as they were, for the benches' own loads
+    rewritten = set(tops.values())
+    kept = [f"{header}\n" + "".join(statement + "\n" for statement in body) + ".ends"
+            for key, (header, body) in cells.items() if key not in rewritten]
+    top_level = [statement for statement in statements(text) if statement.split()[0].lower() in (".param", ".model")]
+    return ("* Drawn copies of the kit's mismatch subcircuits\n" + library + "\n* Cells of the die\n"
+            + "\n\n".join(kept + written) + "\n" + "".join(line + "\n" for line in top_level))
+
+
+def circuit_instances():
+    """{instance: cell} of the integrator circuit, which the die deck uses."""
+    instances = {}
+    for statement in statements((model_blocks.DECKS / model_blocks.CIRCUIT).read_text()):
+        if statement[0] in "xX":
+            name, _, model, _ = instance(statement)
+            instances[name.lower()] = model.lower()
+    return instances
+
+
+def die_deck(folder, header, netlist, vdd, devices=()):
+    """Write the die deck: the integrator circuit in its reset state at the default code, printing
+    its operating point and the drawn values of devices."""
+    controls = "".join(f"v{name} {name} 0 dc {vdd if level else 0}\n"
+                       for name, level in model_blocks.RESET_LEVELS.items())
+    prints = "".join(f"print {name}\n" for values in value_names(devices).values() for name in values.values())
+    nodes = " ".join(f"v({node})" for node in DIE_NODES)
+    deck = (f"* Die of one sample, wired as in the charge runs\n.include {header}\n.include {netlist}\n"
+            f".param code={trim.DEFAULT_CODE}\n.include {model_blocks.DECKS / model_blocks.CIRCUIT}\n{controls}"
+            f".option reltol=1e-6 vntol=1e-9\n.control\nset numdgt=15\nop\nprint {nodes}\n{prints}.endc\n.end\n")
+    path = Path(folder) / "die.sp"
+    path.write_text(deck)
+    return path
+
+
+def operating_point(text, source):
+    names = [f"v({node})" for node in DIE_NODES]
+    return model_blocks.parse_named(text, names, source)
+
+
+# One sample
+
+class Printer:
+    """Standard output that sends each sample thread's lines to its own log."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.logs = {}
+
+    def write(self, text):
+        return self.logs.get(threading.get_ident(), self.stream).write(text)
+
+    def flush(self):
+        self.logs.get(threading.get_ident(), self.stream).flush()
+
+
+def run_sample(seed, folder, header_text, cells_path, corner, vdd, library, run_deck, say):
+    """Draw one die, check its netlist against the mismatch run, and run the trim and error on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    label = "nominal" if seed is None else f"sample {seed}"
+
+    # read the die's draws from one run of the whole netlist
+    drawing = folder / "header_drawing.spice"
+    drawing.write_text(header_text if seed is None else mismatch_header(header_text, seed))
+    nominal = folder / "header.spice"
+    nominal.write_text(header_text)
+    cells_text = Path(cells_path).read_text()
+    cells = subcircuits(cells_text)
+    dies = die_cells(cells, circuit_instances())
+    devices = die_devices(cells, dies)
+    (folder / "draw").mkdir(exist_ok=True)
+    deck = die_deck(folder / "draw", drawing, cells_path, vdd, devices)
+    text, _ = run_deck(deck)
+    drawn_op = operating_point(text, str(deck.with_suffix(".log")))
+    values = draws(text, devices, str(deck.with_suffix(".log")))
+    netlist = folder / "cells_sample.spice"
+    netlist.write_text(f"* Netlist of {label}, generated by bench/mismatch.py from {cells_path}\n"
+                       + sample_netlist(cells_text, dies, values, library))
+
+    # the sample netlist on the nominal library must give the same operating point
+    (folder / "check").mkdir(exist_ok=True)
+    deck = die_deck(folder / "check", nominal, netlist, vdd)
+    text, _ = run_deck(deck)
+    check_op = operating_point(text, str(deck.with_suffix(".log")))
+    die_difference = max(abs(drawn_op[name] - check_op[name]) for name in drawn_op)
+    say(f"{label}: {len(devices)} devices drawn; the sample netlist meets the drawing run within "
+        f"{die_difference * 1e9:.3f} nV at the operating point")
+    if die_difference > DIE_LIMIT:
+        raise MismatchError(f"{label}: the sample netlist misses the drawing run by {die_difference * 1e6:.3f} uV "
+                            f"(see {folder}/draw and {folder}/check)")
+
+    outcome = model_error.trimmed_error(folder, nominal, netlist, corner, vdd)
+    outcome.update({"seed": seed, "devices": len(devices), "die_difference": die_difference, "op": drawn_op,
+                    "minutes": (time.monotonic() - start) / 60})
+    lines = ["temp_c,reading_c,error_c"] + [f"{row['temp_c']:.1f},{row['reading_c']:.4f},{row['error_c']:.4f}"
+                                             for row in outcome["rows"]]
+    (folder / "error.csv").write_text("\n".join(lines) + "\n")
+    return outcome
+
+
+# Statistics and report
+
+def summary(errors):
+    """Mean, standard deviation (n - 1) and mean + 3 sigma of error_c over the samples."""
+    errors = list(errors)
+    if len(errors) < 2:
+        raise MismatchError(f"{len(errors)} samples, statistics need two or more")
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in errors):
+        raise MismatchError("an error_c is not a finite number")
+    mean = statistics.fmean(errors)
+    sigma = statistics.stdev(errors)
+    return {"mean": mean, "sigma": sigma, "three_sigma": mean + 3 * sigma}
+
+
+def report(outcomes, nominal, reference, stats, minutes, source, command, samples):
+    """Text of doc/mismatch.rst."""
+    title = "Mismatch of the trimmed error"
+    rows = [("Seed", "Trim code", "At 30 C before trim (C)", "error_c after trim (C)", "Die check (nV)")]
+    for outcome in outcomes:
+        code = f"{outcome['code']}{' (end)' if outcome['beyond'] else ''}"
+        rows.append((str(outcome["seed"]), code, f"{outcome['measured']:+.3f}", f"{outcome['error_c']:.3f}",
+                     f"{outcome['die_difference'] * 1e9:.2f}"))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    table = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    table += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    table.append(rule)
+
+    lines = [
+        ".. Generated by bench/mismatch.py (make mismatch); do not edit.",
+        f".. Run: {command}, {samples} samples at {CORNER}, {minutes:.1f} minutes.",
+        "",
+        title,
+        "=" * len(title),
+        "",
+        "Random mismatch is a term of the error that the one-point trim at 30 C cannot remove. Each",
+        "sample below is one die at the typical corner: every device of the front end (PMOS bank, trim",
+        "DAC, npn13G2 units), of the integrator (Cd, Cv and Cint), of the OTA, the comparator, the bias",
+        "and the VCM cell takes one draw of the kit's mismatch models, and every block run of that",
+        "sample sees the same draw. The trim and the error are those of the model_error bench: block",
+        f"runs at the default code, one conversion of {model_error.CYCLES} cycles at 30 C in the model, the",
+        "trim code from the committed trim table, the front-end sweep again at that code and one",
+        "conversion every 5 C from -40 to 125 C. error_c is the largest absolute error after trim.",
+        "",
+        "Results",
+        "-------",
+        "",
+        f"The table was written by ``{command}`` from the signoff netlist in ``{source}``.",
+        f"The run took {minutes:.1f} minutes of wall time with at most {SLOTS} simulations at once.",
+        "",
+        *table,
+        "",
+        f"Over the {len(outcomes)} samples error_c has a mean of {stats['mean']:.3f} C and a standard deviation",
+        f"of {stats['sigma']:.3f} C (n - 1), so mean + 3 sigma is {stats['three_sigma']:.3f} C. With only",
+        f"{len(outcomes)} samples the sigma itself is uncertain by about a quarter, and error_c is a largest",
+        "absolute value, so its spread is not Gaussian. Read the 3 sigma figure as an estimate.",
+        "",
+    ]
+    if nominal is not None:
+        lines += [
+            f"The same script without mismatch gave error_c = {nominal['error_c']:.4f} C at trim code "
+            f"{nominal['code']}, against",
+            f"{reference:.4f} C from the model_error bench of signoff at {CORNER}.",
+            "",
+        ]
+    lines += [
+        "How a sample is drawn",
+        "---------------------",
+        "",
+        "The kit draws mismatch while ngspice expands the netlist. Every MOS wrapper draws w, l, delvto",
+        "and factuo, every npn13G2 draws an area factor (10 % sigma), every cap_cmim an area factor of",
+        "1 % over the square root of its area in square micrometres, and every rppd three numbers of",
+        "standard deviations. The draws come from one sequence in the order of the expanded elements,",
+        "so a device gets another draw in a deck with another set of devices before it, even at the",
+        "same seed. The block decks differ in their devices, and a sample taken through the kit's",
+        "mismatch libraries in each deck would mix several dies.",
+        "",
+        "For that reason you get each sample's draw once. A die deck holds every cell once, wired as in",
+        "the charge runs and held in the reset state. It is run with the kit's mismatch sections and",
+        "the sample's seed, as signoff writes a sampled header, and its expanded listing gives each",
+        "device's drawn values. The sample netlist carries these values on copies of the kit's",
+        "mismatch subcircuits, in which every random draw is an instance parameter, and it runs on the",
+        "nominal header. Every block deck of the sample includes that netlist, so the cells of one",
+        "sample are one die even where a deck instantiates them three times (the OTA gain runs).",
+        "",
+        "Before a sample is used, the die deck is run again on its sample netlist and the nominal",
+        "header, and its operating point (VBE, dVBE, VBANK, the bias and VCM nodes, X, Y and the OTA",
+        f"output) must match the drawing run within {DIE_LIMIT * 1e6:g} uV. The column Die check gives",
+        "the largest difference. The bench loads of the decks (kit buffers and inverters) stay nominal.",
+        "",
+        "Note that the kit's rppd mismatch draws nsmm_rsh, nsmm_w and nsmm_l as gauss(1, 1), a mean of",
+        "one standard deviation rather than zero, so every sample's poly resistors sit about 1.5 %",
+        "high in sheet resistance on top of their random part. The samples keep that, as the kit",
+        "gives it.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_report(record, doc):
+    """Write the report from a run's summary; return the statistics."""
+    try:
+        samples = record["samples"]
+        for outcome in samples:
+            for key in ("seed", "code", "beyond", "measured", "error_c", "die_difference"):
+                if key not in outcome:
+                    raise MismatchError(f"summary: a sample has no {key}")
+        stats = summary(outcome["error_c"] for outcome in samples)
+        text = report(samples, record["nominal"], record["reference_error_c"], stats, record["minutes"],
+                      record["reference"], record["command"], len(samples))
+    except (KeyError, TypeError) as error:
+        raise MismatchError(f"summary: {error!r} is missing or garbled") from None
+    Path(doc).parent.mkdir(parents=True, exist_ok=True)
+    Path(doc).write_text(text)
+    return stats
+
+
+def seeds(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if count < 2:
+        raise argparse.ArgumentTypeError("at least two samples are needed")
+    return count
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trimmed error of mismatch samples at tt, through the model.")
+    parser.add_argument("--reference", type=Path,
+                        help="folder of a signoff model_error run at tt (header.spice, cells.spice, command.log)")
+    parser.add_argument("--samples", type=seeds, default=SAMPLES, help="samples, with seeds 1 to N")
+    parser.add_argument("--out", type=Path, default=OUT, help="run folder")
+    parser.add_argument("--doc", type=Path, default=DOC, help="report to write")
+    parser.add_argument("--nominal", action=argparse.BooleanOptionalAction, default=True,
+                        help="also run the netlist without mismatch and compare it with the reference")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report again from the summary.json of an earlier run in --out")
+    arguments = parser.parse_args(argv)
+    if arguments.report_only:
+        try:
+            path = arguments.out / "summary.json"
+            if not path.is_file():
+                raise MismatchError(f"{path}: no such file")
+            try:
+                record = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise MismatchError(f"{path}: {error}") from None
+            if not isinstance(record, dict):
+                raise MismatchError(f"{path}: not a run summary")
+            write_report(record, arguments.doc)
+        except (MismatchError, OSError) as error:
+            print(f"mismatch: {error}", file=sys.stderr)
+            return 1
+        print(f"mismatch: wrote {arguments.doc} from {path}")
+        return 0
+    command = "bench/mismatch.py " + " ".join(sys.argv[1:] if argv is None else argv)
+    start = time.monotonic()
+    printer = Printer(sys.stdout)
+    real_stdout = sys.stdout
+
+    def say(text):
+        real_stdout.write(f"mismatch: {text}\n")
+        real_stdout.flush()
+
+    try:
+        if arguments.reference is None:
+            raise MismatchError("--reference is needed for a run")
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise MismatchError("PDK_ROOT is not set")
+        header_text, corner, vdd = read_header(arguments.reference / "header.spice")
+        if corner != CORNER:
+            raise MismatchError(f"{arguments.reference}: the reference is at {corner}, not {CORNER}")
+        cells_path = (arguments.reference / "cells.spice").resolve()
+        if not cells_path.is_file():
+            raise MismatchError(f"{cells_path}: no such file")
+        reference = reference_error(arguments.reference / "command.log")
+
+        # ngspice start-up file of the same signoff run (OSDI models, one thread)
+        spice = arguments.reference.resolve().parents[2] / "spice"
+        if not (spice / ".spiceinit").is_file():
+            raise MismatchError(f"{spice}/.spiceinit: no such file")
+        os.environ["SPICE_USERINIT_DIR"] = str(spice)
+        library = drawn_library(Path(pdk) / MODELS)
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        say(f"{arguments.samples} samples at {corner}, reference error_c {reference:.4f} C from "
+            f"{arguments.reference}")
+
+        # one slot each for ngspice and the model, over every sample
+        slots = threading.Semaphore(SLOTS)
+        real_run_deck = model_blocks.run_deck
+        real_convert = model_run.convert
+
+        def run_deck(deck):
+            with slots:
+                return real_run_deck(deck)
+
+        def convert(*args, **kwargs):
+            with slots:
+                return real_convert(*args, **kwargs)
+
+        model_blocks.run_deck = run_deck
+        model_blocks.HEATED_MODELS = ("npn13g2", "npn13g2" + SUFFIX)
+        model_run.convert = convert
+        sys.stdout = printer
+
+        def job(seed):
+            folder = arguments.out / ("nominal" if seed is None else f"sample_{seed}")
+            folder.mkdir(parents=True, exist_ok=True)
+            log = open(folder / "run.log", "w")
+            printer.logs[threading.get_ident()] = log
+            label = "nominal" if seed is None else f"sample {seed}"
+            say(f"{label}: started, log in {folder / 'run.log'}")
+            try:
+                outcome = run_sample(seed, folder, header_text, cells_path, corner, vdd, library, run_deck, say)
+            finally:
+                printer.logs.pop(threading.get_ident(), None)
+                log.close()
+            say(f"{label}: trim code {outcome['code']}, {outcome['measured']:+.3f} C at 30 C before trim, "
+                f"error_c {outcome['error_c']:.4f} C after, {outcome['minutes']:.1f} minutes")
+            return outcome
+
+        order = ([None] if arguments.nominal else []) + list(range(1, arguments.samples + 1))
+        with ThreadPoolExecutor(max_workers=SLOTS) as pool:
+            jobs = {seed: pool.submit(job, seed) for seed in order}
+            failures = []
+            outcomes = {}
+            for seed, future in jobs.items():
+                try:
+                    outcomes[seed] = future.result()
+                except (MismatchError, model_blocks.BlockError, model_run.ModelError, trim.TrimError,
+                        transfer.TransferError, OSError, ValueError, KeyError) as error:
+                    failures.append(f"{'nominal' if seed is None else f'sample {seed}'}: {error}")
+                    say(failures[-1])
+        sys.stdout = real_stdout
+        if failures:
+            raise MismatchError(f"{len(failures)} of {len(order)} runs failed")
+
+        record = {"command": command, "reference": str(arguments.reference), "reference_error_c": reference,
+                  "minutes": (time.monotonic() - start) / 60, "nominal": outcomes.get(None),
+                  "samples": [outcomes[seed] for seed in order if seed is not None]}
+        (arguments.out / "summary.json").write_text(json.dumps(record, indent=1) + "\n")
+        stats = write_report(record, arguments.doc)
+        say(f"wrote {arguments.out / 'summary.json'} and {arguments.doc}")
+        nominal, reference, minutes = record["nominal"], reference, record["minutes"]
+        print(f"error_c_mean = {stats['mean']:.6g}")
+        print(f"error_c_sigma = {stats['sigma']:.6g}")
+        print(f"error_c_3sigma = {stats['three_sigma']:.6g}")
+        print(f"run_minutes = {minutes:.4g}")
+        if nominal is not None:
+            difference = nominal["error_c"] - reference
+            print(f"nominal_error_c = {nominal['error_c']:.6g}")
+            print(f"nominal_minus_reference_c = {difference:.6g}")
+            if abs(difference) > REFERENCE_LIMIT:
+                raise MismatchError(f"the nominal run misses the reference by {difference:+.4f} C, more than "
+                                    f"{REFERENCE_LIMIT} C")
+    except (MismatchError, model_blocks.BlockError, OSError) as error:
+        sys.stdout = real_stdout
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
