@@ -282,6 +282,8 @@ def sample_netlist(text, tops, values, library):
             key = model.lower()
             where = f"{path}.{instance_name.lower()}"
             if key in DEVICES:
+                if set(values.get(where, ())) != set(DEVICES[key]["values"]):
+                    raise MismatchError(f"{where}: no drawn values for this {key}")
                 drawn = " ".join(f"mm_{value}={format_value(number)}" for value, number in values[where].items())
                 body.append(" ".join([instance_name, *nodes, key + SUFFIX, *parameters, drawn]))
             elif key in cells:
@@ -328,6 +330,36 @@ def die_deck(folder, header, netlist, vdd, devices=()):
     path = Path(folder) / "die.sp"
     path.write_text(deck)
     return path
+
+
+def block_draws(folder, header, cells_path, devices, run_deck):
+    """What the fe_sweep block deck draws for the devices of the front-end core at the header's seed."""
+    lines = (model_blocks.DECKS / "fe_sweep.sp").read_text().splitlines()
+    if ".control" not in lines:
+        raise MismatchError("fe_sweep.sp has no .control line")
+    core = [(path, kind) for path, kind in devices if path.startswith("xcore.")]
+    if not core:
+        raise MismatchError("the die has no devices under xcore")
+    prints = [f"print {name}" for values in value_names(core).values() for name in values.values()]
+    deck = [lines[0], f".include {header}", f".include {cells_path}", f".param code={trim.DEFAULT_CODE}",
+            *lines[1:lines.index(".control")], ".control", "set numdgt=15", "op", *prints, ".endc", ".end"]
+    path = Path(folder) / "fe_sweep_draws.sp"
+    path.write_text("\n".join(deck) + "\n")
+    text, _ = run_deck(path)
+    return draws(text, core, str(path.with_suffix(".log")))
+
+
+def divergence(die, block):
+    """How many devices draw otherwise in the block deck than on the die, and the first that does."""
+    differing = [path for path in block
+                 if any(abs(block[path][name] - die[path][name]) > 1e-12 * max(1.0, abs(die[path][name]))
+                        for name in block[path])]
+    example = None
+    for path in differing:
+        name = "delvto" if "delvto" in die[path] else next(iter(die[path]))
+        example = {"path": path, "value": name, "die": die[path][name], "block": block[path][name]}
+        break
+    return {"devices": len(block), "differing": len(differing), "example": example}
 
 
 def operating_point(text, source):
@@ -387,9 +419,17 @@ def run_sample(seed, folder, header_text, cells_path, corner, vdd, library, run_
         raise MismatchError(f"{label}: the sample netlist misses the drawing run by {die_difference * 1e6:.3f} uV "
                             f"(see {folder}/draw and {folder}/check)")
 
+    # the fe_sweep deck at the same seed draws the core's devices otherwise
+    spread = None
+    if seed is not None:
+        (folder / "block").mkdir(exist_ok=True)
+        spread = divergence(values, block_draws(folder / "block", drawing, cells_path, devices, run_deck))
+        say(f"{label}: the fe_sweep deck at seed {seed} draws {spread['differing']} of the {spread['devices']} "
+            f"fe_core devices otherwise than the die")
+
     outcome = model_error.trimmed_error(folder, nominal, netlist, corner, vdd)
     outcome.update({"seed": seed, "devices": len(devices), "die_difference": die_difference, "op": drawn_op,
-                    "minutes": (time.monotonic() - start) / 60})
+                    "divergence": spread, "minutes": (time.monotonic() - start) / 60})
     lines = ["temp_c,reading_c,error_c"] + [f"{row['temp_c']:.1f},{row['reading_c']:.4f},{row['error_c']:.4f}"
                                              for row in outcome["rows"]]
     (folder / "error.csv").write_text("\n".join(lines) + "\n")
@@ -414,11 +454,23 @@ def summary(errors):
 def report(outcomes, nominal, reference, stats, minutes, source, command, samples):
     """Text of doc/mismatch.rst."""
     title = "Mismatch of the trimmed error"
-    rows = [("Seed", "Trim code", "At 30 C before trim (C)", "error_c after trim (C)", "Die check (nV)")]
+    rows = [("Seed", "Trim code", "At 30 C before trim (C)", "error_c after trim (C)", "Die check (nV)",
+             "fe_sweep draws otherwise")]
     for outcome in outcomes:
         code = f"{outcome['code']}{' (end)' if outcome['beyond'] else ''}"
+        spread = outcome["divergence"]
         rows.append((str(outcome["seed"]), code, f"{outcome['measured']:+.3f}", f"{outcome['error_c']:.3f}",
-                     f"{outcome['die_difference'] * 1e9:.2f}"))
+                     f"{outcome['die_difference'] * 1e9:.2f}", f"{spread['differing']} of {spread['devices']}"))
+    first = outcomes[0]
+    example = first["divergence"]["example"]
+    if example is None:
+        instance_text = (f"At seed {first['seed']} the fe_sweep block deck gave every fe_core device the die's "
+                         "draw, which this sample does not rely on.")
+    else:
+        scale, unit = (1e6, " uV") if example["value"] == "delvto" else (1.0, "")
+        instance_text = (f"At seed {first['seed']}, for example, the fe_sweep block deck gives {example['path']} a "
+                         f"{example['value']} of {example['block'] * scale:.4g}{unit}, and the die deck gives it "
+                         f"{example['die'] * scale:.4g}{unit}.")
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)
     table = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
@@ -426,40 +478,42 @@ def report(outcomes, nominal, reference, stats, minutes, source, command, sample
     table.append(rule)
 
     lines = [
-        ".. Generated by bench/mismatch.py (make mismatch); do not edit.",
+        ".. Generated by bench/mismatch.py (make mismatch) from the run below. Do not edit.",
         f".. Run: {command}, {samples} samples at {CORNER}, {minutes:.1f} minutes.",
         "",
         title,
         "=" * len(title),
         "",
-        "Random mismatch is a term of the error that the one-point trim at 30 C cannot remove. Each",
-        "sample below is one die at the typical corner: every device of the front end (PMOS bank, trim",
+        "Random mismatch adds a term to the error that the one-point trim at 30 C cannot remove. Each",
+        "sample below is one die at the typical corner. Every device of the front end (PMOS bank, trim",
         "DAC, npn13G2 units), of the integrator (Cd, Cv and Cint), of the OTA, the comparator, the bias",
-        "and the VCM cell takes one draw of the kit's mismatch models, and every block run of that",
-        "sample sees the same draw. The trim and the error are those of the model_error bench: block",
-        f"runs at the default code, one conversion of {model_error.CYCLES} cycles at 30 C in the model, the",
-        "trim code from the committed trim table, the front-end sweep again at that code and one",
+        "and the VCM cell takes one draw of the kit's mismatch models, and every block run of the",
+        "sample sees that same draw. The trim and the error are computed as in the model_error bench:",
+        f"block runs at the default code, one conversion of {model_error.CYCLES} cycles at 30 C in the model,",
+        "the trim code from the committed trim table, the front-end sweep again at that code and a",
         "conversion every 5 C from -40 to 125 C. error_c is the largest absolute error after trim.",
         "",
         "Results",
         "-------",
         "",
-        f"The table was written by ``{command}`` from the signoff netlist in ``{source}``.",
-        f"The run took {minutes:.1f} minutes of wall time with at most {SLOTS} simulations at once.",
+        f"The samples were run by ``{command}`` on the netlist and header of the",
+        f"signoff run in ``{source}``, with seeds 1 to {samples}. The run took {minutes:.1f} minutes",
+        f"of wall time with at most {SLOTS} simulations at once.",
         "",
         *table,
         "",
         f"Over the {len(outcomes)} samples error_c has a mean of {stats['mean']:.3f} C and a standard deviation",
-        f"of {stats['sigma']:.3f} C (n - 1), so mean + 3 sigma is {stats['three_sigma']:.3f} C. With only",
-        f"{len(outcomes)} samples the sigma itself is uncertain by about a quarter, and error_c is a largest",
-        "absolute value, so its spread is not Gaussian. Read the 3 sigma figure as an estimate.",
+        f"of {stats['sigma']:.3f} C (n - 1), so mean + 3 sigma is {stats['three_sigma']:.3f} C. Note that the",
+        f"sigma of {len(outcomes)} samples is itself uncertain by about a quarter, and that error_c is a",
+        "largest absolute value, whose spread is not Gaussian. Take the 3 sigma figure as an estimate.",
+        "A trim code marked (end) means that the reading at 30 C lay beyond the trim range.",
         "",
     ]
     if nominal is not None:
         lines += [
             f"The same script without mismatch gave error_c = {nominal['error_c']:.4f} C at trim code "
-            f"{nominal['code']}, against",
-            f"{reference:.4f} C from the model_error bench of signoff at {CORNER}.",
+            f"{nominal['code']},",
+            f"against {reference:.4f} C from the signoff model_error bench at {CORNER} in the same folder.",
             "",
         ]
     lines += [
@@ -467,30 +521,33 @@ def report(outcomes, nominal, reference, stats, minutes, source, command, sample
         "---------------------",
         "",
         "The kit draws mismatch while ngspice expands the netlist. Every MOS wrapper draws w, l, delvto",
-        "and factuo, every npn13G2 draws an area factor (10 % sigma), every cap_cmim an area factor of",
-        "1 % over the square root of its area in square micrometres, and every rppd three numbers of",
-        "standard deviations. The draws come from one sequence in the order of the expanded elements,",
-        "so a device gets another draw in a deck with another set of devices before it, even at the",
-        "same seed. The block decks differ in their devices, and a sample taken through the kit's",
-        "mismatch libraries in each deck would mix several dies.",
+        "and factuo, every npn13G2 draws an area factor with a sigma of 10 %, every cap_cmim an area",
+        "factor with a sigma of 1 % over the square root of its area in square micrometres, and every",
+        "rppd draws three numbers of standard deviations. All draws come from one sequence in the",
+        "order of the expanded elements. A device therefore gets another draw in a deck with other",
+        "devices before it, even at the same seed. Each sample runs the fe_sweep block deck with the",
+        "mismatch sections at its seed once, and the last column counts the fe_core devices that it",
+        f"draws otherwise than the die. {instance_text} Sampling each block deck through the",
+        "mismatch libraries would mix several dies.",
         "",
-        "For that reason you get each sample's draw once. A die deck holds every cell once, wired as in",
-        "the charge runs and held in the reset state. It is run with the kit's mismatch sections and",
-        "the sample's seed, as signoff writes a sampled header, and its expanded listing gives each",
-        "device's drawn values. The sample netlist carries these values on copies of the kit's",
-        "mismatch subcircuits, in which every random draw is an instance parameter, and it runs on the",
-        "nominal header. Every block deck of the sample includes that netlist, so the cells of one",
-        "sample are one die even where a deck instantiates them three times (the OTA gain runs).",
+        "Each sample is therefore drawn once. The die deck holds every cell once, wired as in the charge",
+        "runs and held in the reset state. It is run with the kit's mismatch sections and the sample's",
+        "seed, exactly as signoff writes a sampled header, and it prints the drawn values of every",
+        "device. The sample netlist carries these values on copies of the kit's mismatch subcircuits",
+        "in which every random draw is an instance parameter, and it runs on the nominal header. A",
+        "subcircuit used more than once in a cell (the comparator's NOR gates) gets one copy for each",
+        "use. Every block deck of the sample includes this netlist, so a deck that instantiates the",
+        "cells three times (the OTA gain runs) still sees one die.",
         "",
-        "Before a sample is used, the die deck is run again on its sample netlist and the nominal",
-        "header, and its operating point (VBE, dVBE, VBANK, the bias and VCM nodes, X, Y and the OTA",
-        f"output) must match the drawing run within {DIE_LIMIT * 1e6:g} uV. The column Die check gives",
-        "the largest difference. The bench loads of the decks (kit buffers and inverters) stay nominal.",
+        "Before a sample is used, the die deck is run again on the sample netlist with the nominal",
+        "header. Its operating point (Q1, Q8, VBANK, the bias and VCM nodes, X, Y and the OTA output)",
+        f"must match the drawing run within {DIE_LIMIT * 1e6:g} uV. The column Die check gives the largest",
+        "difference. The bench loads of the decks (kit buffers and inverters) stay nominal.",
         "",
-        "Note that the kit's rppd mismatch draws nsmm_rsh, nsmm_w and nsmm_l as gauss(1, 1), a mean of",
-        "one standard deviation rather than zero, so every sample's poly resistors sit about 1.5 %",
-        "high in sheet resistance on top of their random part. The samples keep that, as the kit",
-        "gives it.",
+        "Note that the kit's rppd mismatch draws nsmm_rsh, nsmm_w and nsmm_l as gauss(1, 1, 1), with a",
+        "mean of one standard deviation instead of zero. The poly resistors of every sample are",
+        "therefore offset by one mismatch sigma in sheet resistance, width and length, besides their",
+        "random part. The samples keep this offset as the kit gives it.",
         "",
     ]
     return "\n".join(lines)
@@ -501,7 +558,7 @@ def write_report(record, doc):
     try:
         samples = record["samples"]
         for outcome in samples:
-            for key in ("seed", "code", "beyond", "measured", "error_c", "die_difference"):
+            for key in ("seed", "code", "beyond", "measured", "error_c", "die_difference", "divergence"):
                 if key not in outcome:
                     raise MismatchError(f"summary: a sample has no {key}")
         stats = summary(outcome["error_c"] for outcome in samples)
