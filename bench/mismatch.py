@@ -32,6 +32,7 @@ SAMPLES = 10
 SLOTS = 3  # ngspice and model runs at once, over every sample
 REFERENCE_LIMIT = 0.01  # C, nominal run against the signoff bench
 DIE_LIMIT = 1e-6  # V, mismatch library against the sample netlist at the operating point
+RETRY_STEP = "1n"  # largest transient step of a run that stopped with timestep too small
 
 # Kit subcircuits that draw mismatch: where the mismatch library defines them, the
 # element that carries the draw inside, and the drawn instance values with their
@@ -362,6 +363,33 @@ def divergence(die, block):
     return {"devices": len(block), "differing": len(differing), "example": example}
 
 
+def shorter_steps(text):
+    """The deck with the largest step of every tran line cut to RETRY_STEP, and how many it cut."""
+    pattern = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.M)
+    return pattern.subn(lambda match: match.group(1) + RETRY_STEP, text)
+
+
+def retried(run_deck, retries):
+    """run_deck that runs a deck once more with shorter steps after timestep too small, counting in retries."""
+    def run(deck):
+        try:
+            return run_deck(deck)
+        except model_blocks.BlockError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            deck = Path(deck)
+            text, count = shorter_steps(deck.read_text())
+            if count == 0:
+                raise
+            deck.with_suffix(".log").rename(deck.with_suffix(".timestep.log"))
+            deck.write_text(text)
+            retries.append(str(deck))
+            print(f"mismatch: {deck} stopped with timestep too small; once more with steps of {RETRY_STEP} at most",
+                  flush=True)
+            return run_deck(deck)
+    return run
+
+
 def operating_point(text, source):
     names = [f"v({node})" for node in DIE_NODES]
     return model_blocks.parse_named(text, names, source)
@@ -451,16 +479,20 @@ def summary(errors):
     return {"mean": mean, "sigma": sigma, "three_sigma": mean + 3 * sigma}
 
 
-def report(outcomes, nominal, reference, stats, minutes, source, command, samples):
+def report(outcomes, failed, nominal, reference, stats, minutes, source, command, samples):
     """Text of doc/mismatch.rst."""
     title = "Mismatch of the trimmed error"
     rows = [("Seed", "Trim code", "At 30 C before trim (C)", "error_c after trim (C)", "Die check (nV)",
-             "fe_sweep draws otherwise")]
+             "fe_sweep draws otherwise", "Retries")]
     for outcome in outcomes:
         code = f"{outcome['code']}{' (end)' if outcome['beyond'] else ''}"
         spread = outcome["divergence"]
         rows.append((str(outcome["seed"]), code, f"{outcome['measured']:+.3f}", f"{outcome['error_c']:.3f}",
-                     f"{outcome['die_difference'] * 1e9:.2f}", f"{spread['differing']} of {spread['devices']}"))
+                     f"{outcome['die_difference'] * 1e9:.2f}", f"{spread['differing']} of {spread['devices']}",
+                     str(len(outcome["retries"]))))
+    for entry in failed:
+        rows.append((str(entry["seed"]), "failed", "", "", "", "", ""))
+    rows[1:] = sorted(rows[1:], key=lambda row: int(row[0]))
     first = outcomes[0]
     example = first["divergence"]["example"]
     if example is None:
@@ -508,7 +540,27 @@ def report(outcomes, nominal, reference, stats, minutes, source, command, sample
         "largest absolute value, whose spread is not Gaussian. Take the 3 sigma figure as an estimate.",
         "A trim code marked (end) means that the reading at 30 C lay beyond the trim range.",
         "",
+        "A block run that stops with timestep too small (the comparator's latch resolving a level",
+        f"close to its threshold can do this) is run once more with its largest transient step cut",
+        f"from 10 ns to {RETRY_STEP}s, and the column Retries counts these runs. A second stop fails the",
+        "sample. On the threshold run after a Cd cycle of seed 1, which stopped in one of its",
+        "bisection steps, the retry gave the same bracket as the stopped run's other steps within",
+        "2 uV.",
+        "",
     ]
+    retried_runs = [f"{outcome['seed']}: {', '.join(outcome['retries'])}" for outcome in outcomes
+                    if outcome["retries"]]
+    if retried_runs:
+        lines += ["The runs that were retried, by seed, were:", ""]
+        lines += [f"- Seed {entry}" for entry in retried_runs]
+        lines.append("")
+    if failed:
+        lines += [f"{len(failed)} of the {samples} samples did not finish, and the statistics above leave them "
+                  "out. A die",
+                  "that fails a block run may well be among the worst, so the figures can read low. The",
+                  "failures were:", ""]
+        lines += [f"- Seed {entry['seed']}: {entry['error']}" for entry in failed]
+        lines.append("")
     if nominal is not None:
         lines += [
             f"The same script without mismatch gave error_c = {nominal['error_c']:.4f} C at trim code "
@@ -558,13 +610,17 @@ def write_report(record, doc):
     try:
         samples = record["samples"]
         for outcome in samples:
-            for key in ("seed", "code", "beyond", "measured", "error_c", "die_difference", "divergence"):
+            for key in ("seed", "code", "beyond", "measured", "error_c", "die_difference", "divergence", "retries"):
                 if key not in outcome:
                     raise MismatchError(f"summary: a sample has no {key}")
+        failed = record["failed"]
+        for entry in failed:
+            if not isinstance(entry.get("seed"), int) or not isinstance(entry.get("error"), str):
+                raise MismatchError("summary: a failed sample has no seed or error")
         stats = summary(outcome["error_c"] for outcome in samples)
-        text = report(samples, record["nominal"], record["reference_error_c"], stats, record["minutes"],
-                      record["reference"], record["command"], len(samples))
-    except (KeyError, TypeError) as error:
+        text = report(samples, failed, record["nominal"], record["reference_error_c"], stats, record["minutes"],
+                      record["reference"], record["command"], len(samples) + len(failed))
+    except (KeyError, TypeError, AttributeError) as error:
         raise MismatchError(f"summary: {error!r} is missing or garbled") from None
     Path(doc).parent.mkdir(parents=True, exist_ok=True)
     Path(doc).write_text(text)
@@ -648,9 +704,12 @@ def main(argv=None):
         real_run_deck = model_blocks.run_deck
         real_convert = model_run.convert
 
-        def run_deck(deck):
+        def limited(deck):
             with slots:
                 return real_run_deck(deck)
+
+        retries = []
+        run_deck = retried(limited, retries)
 
         def convert(*args, **kwargs):
             with slots:
@@ -673,6 +732,9 @@ def main(argv=None):
             finally:
                 printer.logs.pop(threading.get_ident(), None)
                 log.close()
+            outcome["retries"] = [str(Path(deck).relative_to(folder)) for deck in list(retries)
+                                  if Path(deck).is_relative_to(folder)]
+            (folder / "outcome.json").write_text(json.dumps(outcome, indent=1) + "\n")
             say(f"{label}: trim code {outcome['code']}, {outcome['measured']:+.3f} C at 30 C before trim, "
                 f"error_c {outcome['error_c']:.4f} C after, {outcome['minutes']:.1f} minutes")
             return outcome
@@ -680,37 +742,43 @@ def main(argv=None):
         order = ([None] if arguments.nominal else []) + list(range(1, arguments.samples + 1))
         with ThreadPoolExecutor(max_workers=SLOTS) as pool:
             jobs = {seed: pool.submit(job, seed) for seed in order}
-            failures = []
+            failures = {}
             outcomes = {}
             for seed, future in jobs.items():
                 try:
                     outcomes[seed] = future.result()
                 except (MismatchError, model_blocks.BlockError, model_run.ModelError, trim.TrimError,
                         transfer.TransferError, OSError, ValueError, KeyError) as error:
-                    failures.append(f"{'nominal' if seed is None else f'sample {seed}'}: {error}")
-                    say(failures[-1])
+                    failures[seed] = str(error)
+                    say(f"{'nominal' if seed is None else f'sample {seed}'} failed: {error}")
         sys.stdout = real_stdout
-        if failures:
-            raise MismatchError(f"{len(failures)} of {len(order)} runs failed")
 
+        # a failed sample stays in the report and fails the run
         record = {"command": command, "reference": str(arguments.reference), "reference_error_c": reference,
                   "minutes": (time.monotonic() - start) / 60, "nominal": outcomes.get(None),
-                  "samples": [outcomes[seed] for seed in order if seed is not None]}
+                  "samples": [outcomes[seed] for seed in order if seed in outcomes and seed is not None],
+                  "failed": [{"seed": seed, "error": failures[seed]} for seed in order
+                             if seed in failures and seed is not None]}
         (arguments.out / "summary.json").write_text(json.dumps(record, indent=1) + "\n")
         stats = write_report(record, arguments.doc)
         say(f"wrote {arguments.out / 'summary.json'} and {arguments.doc}")
-        nominal, reference, minutes = record["nominal"], reference, record["minutes"]
+        print(f"samples_finished = {len(record['samples'])}")
+        print(f"samples_failed = {len(record['failed'])}")
         print(f"error_c_mean = {stats['mean']:.6g}")
         print(f"error_c_sigma = {stats['sigma']:.6g}")
         print(f"error_c_3sigma = {stats['three_sigma']:.6g}")
-        print(f"run_minutes = {minutes:.4g}")
+        print(f"run_minutes = {record['minutes']:.4g}")
+        problems = [f"{len(failures)} of {len(order)} runs failed"] if failures else []
+        nominal = record["nominal"]
         if nominal is not None:
             difference = nominal["error_c"] - reference
             print(f"nominal_error_c = {nominal['error_c']:.6g}")
             print(f"nominal_minus_reference_c = {difference:.6g}")
             if abs(difference) > REFERENCE_LIMIT:
-                raise MismatchError(f"the nominal run misses the reference by {difference:+.4f} C, more than "
-                                    f"{REFERENCE_LIMIT} C")
+                problems.append(f"the nominal run misses the reference by {difference:+.4f} C, more than "
+                                f"{REFERENCE_LIMIT} C")
+        if problems:
+            raise MismatchError("; ".join(problems))
     except (MismatchError, model_blocks.BlockError, OSError) as error:
         sys.stdout = real_stdout
         print(f"mismatch: {error}", file=sys.stderr)

@@ -187,6 +187,41 @@ class Netlists(unittest.TestCase):
                 mismatch.drawn_library(folder)
 
 
+class Retries(unittest.TestCase):
+    def test_shorter_steps(self):
+        print("mismatch: a retry cuts the largest step of every tran line")
+        text, count = mismatch.shorter_steps("* deck\n  tran 0.2n $&t_stop 0 10n\nprint v(y)\n")
+        self.assertEqual(count, 1)
+        self.assertIn("  tran 0.2n $&t_stop 0 1n\n", text)
+        self.assertEqual(mismatch.shorter_steps("* deck\nop\n")[1], 0)
+
+    def test_retry_once_after_timestep(self):
+        print("mismatch: timestep too small runs the deck once more, other errors and a second stop fail")
+        with tempfile.TemporaryDirectory() as folder:
+            deck = written(folder, "charge.sp", "* deck\ntran 0.2n 1u 0 10n\n")
+            calls = []
+
+            def stops(times, message="ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-6"):
+                def run(path):
+                    calls.append(Path(path).read_text())
+                    Path(path).with_suffix(".log").write_text("log\n")
+                    if len(calls) <= times:
+                        raise mismatch.model_blocks.BlockError(message)
+                    return "done", 1.0
+                return run
+
+            retries = []
+            self.assertEqual(mismatch.retried(stops(1), retries)(deck), ("done", 1.0))
+            self.assertEqual(retries, [str(deck)])
+            self.assertIn("tran 0.2n 1u 0 1n", calls[-1])
+            self.assertTrue(Path(folder, "charge.timestep.log").is_file())
+            for runner in (stops(2), stops(1, "ngspice: singular matrix")):
+                calls.clear()
+                deck.write_text("* deck\ntran 0.2n 1u 0 10n\n")
+                with self.assertRaises(mismatch.model_blocks.BlockError):
+                    mismatch.retried(runner, [])(deck)
+
+
 class Statistics(unittest.TestCase):
     def test_summary(self):
         print("mismatch: mean, sample standard deviation and mean + 3 sigma")
@@ -205,10 +240,12 @@ class Statistics(unittest.TestCase):
         spread = {"devices": 89, "differing": 88, "example": {"path": "xcore.x1", "value": "delvto",
                                                              "die": -6.75e-5, "block": -4.88e-5}}
         sample = {"seed": 1, "code": 27, "beyond": False, "measured": -1.3, "error_c": 1.2, "die_difference": 1e-8,
-                  "divergence": spread}
+                  "divergence": spread, "retries": []}
         return {"command": "bench/mismatch.py", "reference": "build/x", "reference_error_c": 1.18786,
                 "minutes": 40.0, "nominal": {"code": 27, "error_c": 1.1879},
-                "samples": [sample, {**sample, "seed": 2, "code": 29, "beyond": True, "error_c": 1.6}]}
+                "samples": [sample, {**sample, "seed": 2, "code": 29, "beyond": True, "error_c": 1.6,
+                                     "retries": ["default/threshold_d/threshold.sp"]}],
+                "failed": [{"seed": 3, "error": "ngspice: timestep too small"}]}
 
     def test_divergence(self):
         print("mismatch: devices that the block deck draws otherwise than the die")
@@ -231,6 +268,10 @@ class Statistics(unittest.TestCase):
         self.assertIn("1.1879 C from the signoff model_error bench", text)
         self.assertIn("xcore.x1 a delvto of -48.8 uV, and the die deck gives it -67.5 uV", text)
         self.assertIn("88 of 89", text)
+        self.assertIn("1 of the 3 samples did not finish", text)
+        self.assertIn("- Seed 3: ngspice: timestep too small", text)
+        self.assertRegex(text, r"\n3 +failed\n")
+        self.assertIn("- Seed 2: default/threshold_d/threshold.sp", text)
 
     def test_garbled_summary_fails(self):
         print("mismatch: --report-only rejects a missing or garbled summary with exit 1")
@@ -238,7 +279,12 @@ class Statistics(unittest.TestCase):
         del record["samples"][1]["error_c"]
         with tempfile.TemporaryDirectory() as folder:
             doc = str(Path(folder) / "mismatch.rst")
-            for body in (None, "{not json", "[1, 2]", json.dumps(record), json.dumps({"samples": []})):
+            no_failed = self.record()
+            del no_failed["failed"]
+            bad_failed = self.record()
+            bad_failed["failed"] = [{"seed": "3"}]
+            for body in (None, "{not json", "[1, 2]", json.dumps(record), json.dumps({"samples": []}),
+                         json.dumps(no_failed), json.dumps(bad_failed)):
                 if body is not None:
                     written(folder, "summary.json", body)
                 with redirect_stderr(io.StringIO()) as errors, redirect_stdout(io.StringIO()):
