@@ -273,6 +273,20 @@ class Statistics(unittest.TestCase):
         self.assertRegex(text, r"\n3 +failed\n")
         self.assertIn("- Seed 2: default/threshold_d/threshold.sp", text)
 
+    def test_report_with_mean_die(self):
+        print("mismatch: the kit's mean die and the command that ran it go in the report")
+        record = self.record()
+        record["mean"] = {"code": 26, "measured": -1.5, "error_c": 1.4}
+        record["mean_command"] = "bench/mismatch.py --mean-only"
+        with tempfile.TemporaryDirectory() as folder:
+            doc = Path(folder) / "mismatch.rst"
+            mismatch.write_report(record, doc)
+            text = doc.read_text()
+        self.assertIn("It gave error_c = 1.4000 C at trim code 26, with -1.500 C", text)
+        self.assertIn("run apart by ``bench/mismatch.py --mean-only``", text)
+        self.assertEqual([mismatch.folder_of(seed) for seed in (None, mismatch.MEAN, 3)],
+                         ["nominal", "mean", "sample_3"])
+
     def test_garbled_summary_fails(self):
         print("mismatch: --report-only rejects a missing or garbled summary with exit 1")
         record = self.record()
