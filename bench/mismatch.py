@@ -8,8 +8,10 @@ import os
 import re
 import statistics
 import sys
+import textwrap
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,6 +29,8 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 CORNER = "tt"
 DOC = ROOT / "doc" / "mismatch.rst"
+LIMITS = ROOT / "signoff" / "seatherm.limits.toml"
+ROW = "trimmed_error"
 OUT = ROOT / "build" / "mismatch"
 SAMPLES = 10
 SLOTS = 3  # ngspice and model runs at once, over every sample
@@ -485,6 +489,17 @@ def run_sample(seed, folder, header_text, cells_path, corner, vdd, library, run_
 
 # Statistics and report
 
+def trimmed_limit(path=LIMITS):
+    """The specification's largest error after trim, from the locked limits."""
+    try:
+        rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == ROW]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MismatchError(f"{path}: {error}") from None
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)) or rows[0].get("unit") != "C":
+        raise MismatchError(f"{path}: no single row {ROW} with a max in C")
+    return float(rows[0]["max"])
+
+
 def summary(errors):
     """Mean, standard deviation (n - 1) and mean + 3 sigma of error_c over the samples."""
     errors = list(errors)
@@ -498,8 +513,23 @@ def summary(errors):
     return {"mean": mean, "sigma": sigma, "three_sigma": mean + 3 * sigma}
 
 
+def reflow(lines, width=100):
+    """Join and wrap each prose paragraph; tables, headings, lists and comments stay as they are."""
+    paragraphs, group = [], []
+    for line in lines + [""]:
+        if line:
+            group.append(line)
+            continue
+        if group:
+            kept = any(set(item) <= {"=", "-", " "} or item.startswith(("- ", "..")) for item in group)
+            paragraphs.append("\n".join(group) if kept else
+                              textwrap.fill(" ".join(group), width, break_long_words=False, break_on_hyphens=False))
+        group = []
+    return "\n\n".join(paragraphs) + "\n"
+
+
 def report(outcomes, failed, nominal, reference, stats, minutes, source, command, samples, mean=None,
-           mean_command=None):
+           mean_command=None, limit=None):
     """Text of doc/mismatch.rst."""
     title = "Mismatch of the trimmed error"
     rows = [("Seed", "Trim code", "At 30 C before trim (C)", "error_c after trim (C)", "Die check (nV)",
@@ -513,6 +543,24 @@ def report(outcomes, failed, nominal, reference, stats, minutes, source, command
     for entry in failed:
         rows.append((str(entry["seed"]), "failed", "", "", "", "", ""))
     rows[1:] = sorted(rows[1:], key=lambda row: int(row[0]))
+    # how the error after trim goes with the error before it
+    trend_lines = []
+    try:
+        trend = statistics.correlation([outcome["measured"] for outcome in outcomes],
+                                       [outcome["error_c"] for outcome in outcomes])
+    except statistics.StatisticsError:
+        trend = None
+    places = sorted({max(outcome["rows"], key=lambda row: abs(row["error_c"]))["temp_c"]
+                     for outcome in outcomes if outcome.get("rows")})
+    if trend is not None and places:
+        names = [f"{place:g}" for place in places]
+        where = (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]) + " C"
+        trend_lines = ["", f"The error after trim follows the reading error before trim, with a correlation of "
+                       f"{trend:+.2f}", f"over the samples. The largest errors lie at {where}."]
+    verdict = ""
+    if limit is not None:
+        verdict = (f", above the {limit:g} C that the specification allows after trim" if stats["three_sigma"] > limit
+                   else f", within the {limit:g} C that the specification allows after trim")
     first = outcomes[0]
     example = first["divergence"]["example"]
     if example is None:
@@ -554,18 +602,21 @@ def report(outcomes, failed, nominal, reference, stats, minutes, source, command
         "",
         *table,
         "",
-        f"Over the {len(outcomes)} samples error_c has a mean of {stats['mean']:.3f} C and a standard deviation",
-        f"of {stats['sigma']:.3f} C (n - 1), so mean + 3 sigma is {stats['three_sigma']:.3f} C. Note that the",
-        f"sigma of {len(outcomes)} samples is itself uncertain by about a quarter, and that error_c is a",
-        "largest absolute value, whose spread is not Gaussian. Take the 3 sigma figure as an estimate.",
         "A trim code marked (end) means that the reading at 30 C lay beyond the trim range.",
         "",
+        f"Over the {len(outcomes)} samples error_c has a mean of {stats['mean']:.3f} C and a standard deviation",
+        f"of {stats['sigma']:.3f} C (n - 1), so mean + 3 sigma is {stats['three_sigma']:.3f} C{verdict}. Note that",
+        f"the sigma of {len(outcomes)} samples is itself uncertain by about a quarter, and that error_c is a",
+        "largest absolute value, whose spread is not Gaussian. Take the 3 sigma figure as an estimate.",
+        "Readings are whole counts of the 16384-cycle conversion, about 0.04 C apart at 125 C, so two",
+        "samples can share an error_c exactly.",
+        *trend_lines,
+        "",
+
         "A block run that stops with timestep too small (the comparator's latch resolving a level",
         f"close to its threshold can do this) is run once more with its largest transient step cut",
-        f"from 10 ns to {RETRY_STEP}s, and the column Retries counts these runs. A second stop fails the",
-        "sample. The threshold run after a Cd cycle of seed 1 stops in one of its bisection steps",
-        "and carries on with the others. Run apart from this script in both forms, the retried deck",
-        "bracketed the threshold within 2 uV of the stopped one.",
+        "from 10 ns to 1 ns, and the column Retries counts these runs. A second stop fails the",
+        "sample. The log of the stopped run is kept next to the deck as its .timestep.log.",
         "",
     ]
     retried_runs = [f"{outcome['seed']}: {', '.join(outcome['retries'])}" for outcome in outcomes
@@ -607,9 +658,10 @@ def report(outcomes, failed, nominal, reference, stats, minutes, source, command
         "rppd draws three numbers of standard deviations. All draws come from one sequence in the",
         "order of the expanded elements. A device therefore gets another draw in a deck with other",
         "devices before it, even at the same seed. Each sample runs the fe_sweep block deck with the",
-        "mismatch sections at its seed once, and the last column counts the fe_core devices that it",
-        f"draws otherwise than the die. {instance_text} Sampling each block deck through the",
-        "mismatch libraries would mix several dies.",
+        "mismatch sections at its seed once, and the column fe_sweep draws otherwise counts the",
+        "fe_core devices that it draws otherwise than the die.",
+        instance_text,
+        "Sampling each block deck through the mismatch libraries would mix several dies.",
         "",
         "Each sample is therefore drawn once. The die deck holds every cell once, wired as in the charge",
         "runs and held in the reset state. It is run with the kit's mismatch sections and the sample's",
@@ -631,7 +683,7 @@ def report(outcomes, failed, nominal, reference, stats, minutes, source, command
         "random part. The samples keep this offset as the kit gives it.",
         "",
     ]
-    return "\n".join(lines)
+    return reflow(lines)
 
 
 def write_report(record, doc):
@@ -649,7 +701,7 @@ def write_report(record, doc):
         stats = summary(outcome["error_c"] for outcome in samples)
         text = report(samples, failed, record["nominal"], record["reference_error_c"], stats, record["minutes"],
                       record["reference"], record["command"], len(samples) + len(failed), record.get("mean"),
-                      record.get("mean_command"))
+                      record.get("mean_command"), trimmed_limit())
     except (KeyError, TypeError, AttributeError) as error:
         raise MismatchError(f"summary: {error!r} is missing or garbled") from None
     Path(doc).parent.mkdir(parents=True, exist_ok=True)
