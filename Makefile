@@ -64,9 +64,10 @@ logic:
 # doc/mismatch.rst. The signoff run of model_error gives the netlist, the header and the
 # nominal error_c that the script's own nominal run must meet.
 SAMPLES ?= 10
+MISMATCH_JOBS ?= 3
 mismatch: rtl extract
 	signoff sim signoff/seatherm.toml model_error --corner tt --out build/mismatch/signoff
-	$(PYTHON) bench/mismatch.py --reference build/mismatch/signoff/spec/model_error/tt --samples $(SAMPLES)
+	$(PYTHON) bench/mismatch.py --reference build/mismatch/signoff/spec/model_error/tt --samples $(SAMPLES) --jobs $(MISMATCH_JOBS)
 
 clean:
 	rm -rf build

@@ -529,7 +529,7 @@ def reflow(lines, width=100):
 
 
 def report(outcomes, failed, nominal, reference, stats, minutes, source, command, samples, mean=None,
-           mean_command=None, limit=None):
+           mean_command=None, limit=None, jobs=SLOTS):
     """Text of doc/mismatch.rst."""
     title = "Mismatch of the trimmed error"
     rows = [("Seed", "Trim code", "At 30 C before trim (C)", "error_c after trim (C)", "Die check (nV)",
@@ -599,7 +599,7 @@ def report(outcomes, failed, nominal, reference, stats, minutes, source, command
         "",
         f"The samples were run by ``{command}`` on the netlist and header of the",
         f"signoff run in ``{source}``, with seeds 1 to {samples}. The run took {minutes:.1f} minutes",
-        f"of wall time with at most {SLOTS} simulations at once.",
+        f"of wall time with at most {jobs} simulations at once.",
         "",
         *table,
         "",
@@ -702,7 +702,7 @@ def write_report(record, doc):
         stats = summary(outcome["error_c"] for outcome in samples)
         text = report(samples, failed, record["nominal"], record["reference_error_c"], stats, record["minutes"],
                       record["reference"], record["command"], len(samples) + len(failed), record.get("mean"),
-                      record.get("mean_command"), trimmed_limit())
+                      record.get("mean_command"), trimmed_limit(), record.get("jobs", SLOTS))
     except (KeyError, TypeError, AttributeError) as error:
         raise MismatchError(f"summary: {error!r} is missing or garbled") from None
     Path(doc).parent.mkdir(parents=True, exist_ok=True)
@@ -726,6 +726,7 @@ def main(argv=None):
                         help="folder of a signoff model_error run at tt (header.spice, cells.spice, command.log)")
     parser.add_argument("--samples", type=seeds, default=SAMPLES, help="samples, with seeds 1 to N")
     parser.add_argument("--out", type=Path, default=OUT, help="run folder")
+    parser.add_argument("--jobs", type=int, default=SLOTS, help="ngspice and model runs at once, over every sample")
     parser.add_argument("--doc", type=Path, default=DOC, help="report to write")
     parser.add_argument("--nominal", action=argparse.BooleanOptionalAction, default=True,
                         help="also run the netlist without mismatch and compare it with the reference")
@@ -736,6 +737,8 @@ def main(argv=None):
     parser.add_argument("--report-only", action="store_true",
                         help="write the report again from the summary.json of an earlier run in --out")
     arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
     if arguments.report_only:
         try:
             path = arguments.out / "summary.json"
@@ -787,7 +790,7 @@ def main(argv=None):
             f"{arguments.reference}")
 
         # one slot each for ngspice and the model, over every sample
-        slots = threading.Semaphore(SLOTS)
+        slots = threading.Semaphore(arguments.jobs)
         real_run_deck = model_blocks.run_deck
         real_convert = model_run.convert
 
@@ -836,7 +839,7 @@ def main(argv=None):
             if earlier_record.get("reference") != str(arguments.reference):
                 raise MismatchError(f"{earlier} was run on another reference")
             order = [MEAN]
-        with ThreadPoolExecutor(max_workers=SLOTS) as pool:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             jobs = {seed: pool.submit(job, seed) for seed in order}
             failures = {}
             outcomes = {}
@@ -854,7 +857,8 @@ def main(argv=None):
             record = earlier_record
             record["mean"], record["mean_command"] = outcomes.get(MEAN), command
         else:
-            record = {"command": command, "reference": str(arguments.reference), "reference_error_c": reference,
+            record = {"command": command, "jobs": arguments.jobs, "reference": str(arguments.reference),
+                      "reference_error_c": reference,
                       "minutes": (time.monotonic() - start) / 60, "nominal": outcomes.get(None),
                       "mean": outcomes.get(MEAN), "mean_command": command,
                       "samples": [outcomes[seed] for seed in order if seed in outcomes and isinstance(seed, int)],
