@@ -495,6 +495,13 @@ gain error that grows with the distance from 30 C: the charge steps of Cd come o
 VBE, while the fixed transfer was fitted to the DC values. The stretch figure of
 1.5 C is missed at ss_cold and 125 C.
 
+Mismatch adds a random term that the trim does not remove. ``make mismatch`` ran
+10 dies at tt, each with one draw of the kit's mismatch models carried to every block
+run of that die, through the same trim and sweep (``doc/mismatch.rst``, run on
+commit 30f78b5 on 2026-12-26). The error after trim had a mean of 0.57 C and a
+standard deviation of 0.23 C, so mean + 3 sigma is 1.26 C. Ten samples fix sigma
+only to about a quarter, so take the figure as an estimate.
+
 .. figure:: trimmed_error.png
 
    Error after the one-point trim at 30 C at each corner, from the model with the

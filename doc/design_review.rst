@@ -102,8 +102,11 @@ First review
      - moderate
      - Budget corrected; the datasheet gives a 3 sigma figure from mismatch runs fed
        to the model.
-     - Model error with mismatch-sampled block parameters.
-     - pending
+     - ``make mismatch`` (outside CI) draws each of 10 dies at tt once, carries
+       the draw on an explicit netlist to every block run of that die, and runs
+       model_error's trim and sweep in the model; ``doc/mismatch.rst`` gives each
+       die and mean + 3 sigma of the error after trim, which the datasheet quotes.
+     - yes
    * - R10
      - Chains of delay cells made one cycle cost 28 s of CPU.
      - moderate
@@ -118,8 +121,8 @@ First review
      - The controller's share comes from OpenSTA's power report on its netlist.
      - ``flow`` writes OpenSTA's report at a conversion's activity into
        ``flow/controller_power.txt`` (held to the rebuilt file by a
-       ``[[rebuilt]]`` entry), and ``conversion`` adds it to ``power_uw``. The
-       share, 4.46 uW, is over the plan's 1 uA (``controller_power_budget``).
+       ``[[rebuilt]]`` entry), and ``conversion`` adds it to ``power_uw``. With
+       its clock gates the share is 1.06 uW (0.88 uA), within the plan's 1 uA.
      - yes
    * - R12
      - The transfer constants did not follow from the kit: a straight line leaves

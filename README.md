@@ -266,7 +266,13 @@ sg13g2_stdcell, with the kit's cell models and every flip-flop starting unknown.
 `flow/flow.py` takes the controller through the kit's stock OpenROAD flow with the
 slow and fast Liberty corners, times it at both with a 5 % derate on cells and nets,
 and writes OpenSTA's power report at the activity of a 128-cycle conversion of the
-routed netlist into `build/flow/controller_power.txt`. The committed copy,
+routed netlist into `build/flow/controller_power.txt`. Every register group is
+clocked through one of seven kit clock gates (sg13g2_lgcp_1; a latch and an AND gate
+in simulation) only in the cycles in which it can change, and the upper segments of
+the cycle and ones counters only on a carry, so the routed controller draws 1.06 uW
+at a conversion's activity. `make ctrl-test` runs it in lockstep with a copy of the
+ungated controller (`tests/ctrl/seatherm_ctrl_ungated.sv`) in Icarus and Verilator
+for 300000 cycles of random inputs. The committed copy,
 `flow/controller_power.txt`, is held to it by a `[[rebuilt]]` entry (`make
 flow-power` renews it), and `bench/conversion.py` adds it to `power_uw`. The flow's
 violation count leaves out the kit's global density and coverage rules, which a lone
@@ -376,6 +382,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make transfer` | refits `design/transfer.spice` and `design/trim_table.csv` to `design/model_params_tt.txt` through the model's charge balance |
 | `make flow` | the controller through the OpenROAD flow, about 3 minutes; `make flow-power` also renews `flow/controller_power.txt` |
 | `make logic` | the controller's bench around the model and its reset test |
+| `make mismatch` | the model's error after trim for 10 mismatch samples at tt, outside CI (`SAMPLES=N`, `MISMATCH_JOBS=N` simulations at once); rewrites `doc/mismatch.rst` |
 | `python3 tools/trim.py PARAMS` | rewrites `design/trim_table.csv` from a tt parameter file of `bench/model_blocks.py` |
 | `python3 tools/model_run.py PARAMS --corner C --temp T` | a conversion of the model with a parameter file |
 | `python3 tools/plots.py ...` | the datasheet's plots from named run outputs (`doc/datasheet.rst` gives each command) |
@@ -390,4 +397,5 @@ that come with the machine, calls `make check`, and prints its CPU time at the e
 - `doc/design_review.rst`: the findings of the plan's reviews, with the test that covers each.
 - `doc/design_notes.rst`: failures met during the design, with cause and fix.
 - `doc/crossings.rst`: each block's shortest bench at the six crossings.
+- `doc/mismatch.rst`: the error after trim of mismatch samples, made by `make mismatch`.
 - `signoff/pending`: every figure not yet met and every part not yet built, with its reason.
