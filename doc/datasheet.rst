@@ -191,7 +191,7 @@ the 64 codes, predicted from both VBE and dVBE through the fixed transfer at the
 typical corner. dVBE is needed as well because it moves by up to 0.39 % between the
 end codes. The table is ``design/trim_table.csv``, written by ``tools/trim.py`` from
 the codes table of a tt run of the model's block runs; a project row holds it to
-the tt run of every CI within 0.05 C. It spans +10.44 C at code 0 to -9.04 C at
+the tt run of every CI within 0.05 C. It spans +10.42 C at code 0 to -9.02 C at
 code 63. A part whose error lies beyond the table's range by more than half an end
 step takes the end code on that side, and its remaining error is then larger than
 half a step.
@@ -212,10 +212,10 @@ the reading never steps backwards across an exponent boundary.
 
    Reading at 30 C of every code less that of the default code, from the ``trim``
    bench (DC VBE and dVBE of the extracted front end) in the CI run of commit
-   4ba2a0c. The steps shrink along each octave of the mantissa.
+   05b9fd7. The steps shrink along each octave of the mantissa.
 
-At 30 C the lowest code raises the reading by at least 10.35 C and the highest
-code lowers it by at least 8.94 C, with no step larger than 0.468 C and none
+At 30 C the lowest code raises the reading by at least 10.32 C and the highest
+code lowers it by at least 8.92 C, with no step larger than 0.467 C and none
 backwards, at every corner (table below).
 
 
@@ -277,12 +277,10 @@ The source column tells what was simulated. *Extracted* means fe_core from its
 extracted layout (signoff's extraction with the npn13G2 self-heating network turned
 off, as in the schematic) and every other block from its schematic. *Schematic*
 means a bench without fe_core. *Layout* means a measurement of the drawn GDS. The
-run column is *CI* for the CI run of commit 33d6900 on 2026-12-25, which ran
+run column is *CI* for the CI run of commit 05b9fd7 on 2026-12-26, which ran
 ``signoff run`` on ``signoff/seatherm.toml`` and ``signoff/fe_core.toml``. Its figures
 are in each configuration's ``report.json`` and ``spec/values.csv``, and the
-per-corner values of the conversion and loop benches in their run logs. Every
-transistor figure that it shares with the earlier CI run of commit 4ba2a0c, from
-whose logs the trim plot was drawn, is the same. Limits are the specification's, or
+per-corner values of the conversion and loop benches in their run logs. Limits are the specification's, or
 the project's own where marked (p).
 
 .. list-table::
@@ -300,9 +298,9 @@ the project's own where marked (p).
      - Run
    * - Reading error of a 128-cycle conversion, untrimmed
      - -40 / 27 / 125 C
-     - 2.21 / 1.15 / 1.56
-     - 2.21 / 4.61 / 1.56
-     - 2.21 / 1.15 / 1.56
+     - 0.73 / 2.49 / 0.42
+     - 0.73 / 3.26 / 0.42
+     - 0.73 / 2.49 / 0.42
      - at most 7 (tt), 13
      - C
      - extracted
@@ -327,7 +325,7 @@ the project's own where marked (p).
      - CI
    * - Controller power, routed netlist at the activity of a conversion
      - 1.2 V, 25 C
-     - 4.46
+     - 1.06
      -
      -
      - in the power row
@@ -336,18 +334,18 @@ the project's own where marked (p).
      - CI
    * - Error after one-point trim at 30 C, 16384-cycle conversions
      - -40 to 125 C, every 5 C
-     - 1.19
-     - 1.82
-     - 0.90
+     - 0.12
+     - 0.85
+     - 0.46
      - at most 2.5 (1.5 stretch)
      - C
      - model
      - CI
    * - Trim code taken at 30 C
      - default 32
-     - 27
-     - 22
-     - 29
+     - 32
+     - 26
+     - 33
      -
      -
      - model
@@ -363,27 +361,27 @@ the project's own where marked (p).
      - CI
    * - Trim range, lowest code above the default
      - 30 C
-     - 10.44
-     - 10.35
-     - 10.50
+     - 10.42
+     - 10.32
+     - 10.47
      - at least 8
      - C
      - extracted
      - CI
    * - Trim range, highest code below the default
      - 30 C
-     - 9.04
-     - 8.94
-     - 9.12
+     - 9.02
+     - 8.92
+     - 9.10
      - at least 8
      - C
      - extracted
      - CI
    * - Largest trim step
      - 30 C
-     - 0.468
-     - 0.463
-     - 0.465
+     - 0.467
+     - 0.462
+     - 0.464
      - at most 0.6
      - C
      - extracted
@@ -488,12 +486,10 @@ the project's own where marked (p).
      - layout
      - CI
 
-The rows of the model and the controller come from the CI run of commit 33d6900 on
-2026-12-25 (``model_error``, ``conversion`` and ``flow`` benches). The trimmed error is mostly a
-gain error that grows with the distance from 30 C: the charge steps of Cd come out
-0.3 to 0.6 % below 7/6 of the DC dVBE, and those of Cv 0.1 to 0.4 % beyond 1/6 of
-VBE, while the fixed transfer was fitted to the DC values. The stretch figure of
-1.5 C is missed at ss_cold and 125 C.
+The error after trim is smallest at tt, whose block runs the transfer was fitted
+to, and grows towards 125 C at the other corners, where the trim corrects a
+corner's offset with a PTAT step of VBE. It stays within the stretch figure of
+1.5 C at every corner.
 
 Mismatch adds a random term that the trim does not remove. ``make mismatch`` ran
 10 dies at tt, each with one draw of the kit's mismatch models carried to every block

@@ -378,7 +378,9 @@ Trimmed error set by a transfer fitted to DC values (row trimmed_error_stretch)
    again through it. Fed the block runs of that same CI run at each corner (a script
    outside the project that repeats model_error's steps, with new DC sweeps at the
    new trim codes), the model then read 0.12, 0.85 and 0.46 C after trim at tt,
-   ss_cold and ff_hot, with trim codes 32, 26 and 33. First attempt at the row.
+   ss_cold and ff_hot, with trim codes 32, 26 and 33. First attempt at the row. The
+   CI run of commit 09e3e7d gave the same figures from its own block runs (0.121,
+   0.849 and 0.459 C), so the stretch row is met at every corner.
 Controller power of 4.46 uW against a budget of 1.2 uW
    The kit has no falling-edge flip-flop, so each of the controller's 51
    flip-flops was a rising-edge cell with a clock inverter of its own, and every one
@@ -425,3 +427,11 @@ Controller power of 4.46 uW against a budget of 1.2 uW
    segment. The clock gates take 220 nW, the other logic 210 nW, the hold buffers
    36 nW, the port buffers 36 nW and the clock tree buffers 9 nW. The flow copies the root inverter beside each of
    the two gates that it drives, and the two copies take 40 nW.
+
+Planted logic fault that no longer applied
+   The CI run of commit 09e3e7d ended in SIGNOFF FAIL: the hunk of
+   ``tests/faults/count_drops_last.patch`` was written against the controller
+   before its clock gating, so patch refused it and the fault check could not run.
+   The patch now leaves the last decision out of the new COUNT load
+   (``COUNT <= ones`` for ``ones_next``); on a copy it gives 5 failures of the logic
+   bench, as before. Every other check of that run passed.

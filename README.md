@@ -86,7 +86,7 @@ with substrate and n-well ties, and the ports are labelled on metal in the top c
 
 Every figure below comes from `spec/values.csv` and `report.json` of `signoff run
 signoff/seatherm.toml` and `signoff run signoff/fe_core.toml` in the CI run of
-2026-12-25 (`.ci/run` in a fresh clone of commit 33d6900), and is the worst over the
+2026-12-26 (`.ci/run` in a fresh clone of commit 05b9fd7), and is the worst over the
 three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V
 and 125 C) and over the temperatures that a row names. "Extracted" means that the
 run simulated fe_core from its extracted layout (with `selft=0`, see below) and every
@@ -94,19 +94,18 @@ other block from its schematic; "schematic" means that the bench has no fe_core 
 it; "layout" means a measurement of a drawn GDS; "model" means the real-number model
 with the parameters that block runs on the extracted front end gave at the same
 corner. After that run only this README, `doc/datasheet.rst`, `doc/design_notes.rst`,
-`signoff/pending` and `tools/demo.py` (which reads the conversion bench's new logs)
-changed.
+`signoff/pending` and the two plots drawn from that run's logs changed.
 
 | Row | Limit | Result (worst, where) | Source | Status |
 |---|---|---|---|---|
-| trimmed_error: after a one-point trim at 30 C, 16384 cycles, -40 to 125 C | 2.5 C | 1.19 / 1.82 / 0.90 C at tt / ss_cold / ff_hot | model | met |
-| trimmed_error_stretch | 1.5 C | 1.82 C (ss_cold, at 125 C) | model | missed (stretch, gates nothing) |
+| trimmed_error: after a one-point trim at 30 C, 16384 cycles, -40 to 125 C | 2.5 C | 0.12 / 0.85 / 0.46 C at tt / ss_cold / ff_hot | model | met |
+| trimmed_error_stretch | 1.5 C | 0.85 C (ss_cold, at 125 C) | model | met |
 | model_match: transistor and model counts, 128 cycles, 9 points | 1 count | 0 at every point | model and extracted | met |
-| conversion_typical: 128-cycle error at tt, -40/27/125 C | 7 C | 2.21 / 1.15 / 1.56 C | extracted | met |
-| conversion_corners: 128-cycle error, every corner | 13 C | 4.61 C (ss_cold at 27 C) | extracted | met |
-| power at tt, 27 C, controller included | 85 uW | 44.5 uW (40.0 analog, 4.46 controller) | extracted, and the routed controller | met |
-| trim_range_down, trim_range_up at 30 C | 8 C | 10.35 C, 8.94 C (ss_cold) | extracted | met |
-| trim_step at 30 C | 0.6 C | 0.468 C (tt) | extracted | met |
+| conversion_typical: 128-cycle error at tt, -40/27/125 C | 7 C | 0.73 / 2.49 / 0.42 C | extracted | met |
+| conversion_corners: 128-cycle error, every corner | 13 C | 3.26 C (ss_cold at 27 C) | extracted | met |
+| power at tt, 27 C, controller included | 85 uW | 41.1 uW (40.0 analog, 1.06 controller) | extracted, and the routed controller | met |
+| trim_range_down, trim_range_up at 30 C | 8 C | 10.32 C, 8.92 C (ss_cold) | extracted | met |
+| trim_step at 30 C | 0.6 C | 0.467 C (tt) | extracted | met |
 | supply_sensitivity at 27 C | 0.3 C | 0.047 C (ss_cold) | extracted | met |
 | dvbe_spread, 30 samples at tt, 27 C | 0.25 % | 0.152 % | extracted | met |
 | gradient_residue: 100 mW at 200 um, worst angle | 0.05 C | 0.0094 C (ff_hot) | layout and extracted | met |
@@ -114,7 +113,7 @@ changed.
 | bias_startup | 20 us | 0.26 us (ss_cold) | extracted | met |
 | logic_bench: failures of the bench around the model | 0 | 0 | RTL and model | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | synthesised netlist | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 297.46 ns, 0.124 ns | routed controller | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | 0, 297.66 ns, 0.049 ns | routed controller | met |
 | core_dvbe_spread (`signoff/fe_core.toml`), 30 samples at tt, 27 C | 0.25 % | 0.152 % | extracted | met |
 | core_area (stretch, reported only) | | 7155 um2 | layout | reported |
 
@@ -139,11 +138,15 @@ The project adds rows of its own for the findings of the design review:
 | kit_rules: LU.b and wide-line spacing violations | 0 | 0 | layout | met |
 | lub_distance: farthest N+ point from a substrate tie | 20 um | 2.1 um | layout | met |
 
-The trim code that `model_error` takes at 30 C is 27, 22 and 29 at tt, ss_cold and
-ff_hot, from readings 1.36, 2.92 and 0.87 C low at the default code. The trimmed
-error is mostly a gain error that grows away from 30 C: the charge steps of Cd come
-out 0.3 to 0.6 % below 7/6 of the DC dVBE to which the fixed transfer was fitted
-(`doc/design_notes.rst`). At ss_cold and ff_hot the predicted shifts of that
+The trim code that `model_error` takes at 30 C is 32, 26 and 33 at tt, ss_cold and
+ff_hot, from readings 0.02 C low, 1.58 C low and 0.47 C high at the default code.
+Since the transfer is fitted to the model's charge balance at tt rather than to the
+DC values of VBE and dVBE (which read 1.36 C low at tt, 30 C, because Cd moves 0.3
+to 0.6 % less charge than 7/6 of the DC dVBE), a typical part needs no trim, and
+what trim leaves at the other corners grows away from 30 C towards 125 C
+(`doc/design_notes.rst`). Random mismatch adds 0.57 C on average over 10 dies at tt,
+with a mean + 3 sigma of 1.26 C (`make mismatch`, outside CI, `doc/mismatch.rst`).
+At ss_cold and ff_hot the predicted shifts of that
 corner's codes differ from the tt table by up to 0.10 and 0.07 C, well below a trim
 step, which is why one table serves every part.
 
@@ -155,16 +158,12 @@ gives a start-up of 366 us at one corner, caught by `bias_startup`; Cd one unit 
 (`tests/faults/count_drops_last.patch`) gives 5 failures of the logic bench; and the
 open ring-unit drain in the layout script fails LVS.
 
-What stays open is in `signoff/pending`: the stretch figure of the trimmed error at
-ss_cold, the controller's power against the plan's 1 uA (`controller_power_budget`,
-the power row itself holds), the 3 sigma error after trim from mismatch-sampled
-block runs fed to the model (`mismatch_budget`, not run: each sample of the block
-runs takes about 8 minutes of CPU), the conversion's CPU time and CI's time, the
-crossing miss of `cd_charge_error`, and the two items where this project departs
-from or cannot use signoff's own flow.
+What stays open is in `signoff/pending`: the conversion's CPU time and CI's time,
+the crossing miss of `cd_charge_error` (two attempts), and the two items where this
+project departs from or cannot use signoff's own flow.
 
 At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is
-36.2, 44.5 and 58.5 uW with the controller's 4.46 uW. ss_cold counts 48 at 27 C, the
+32.8, 41.1 and 55.1 uW with the controller's 1.06 uW. ss_cold counts 48 at 27 C, the
 largest error; the other corners count as tt does. The model counts the same at
 every one of the nine points.
 
