@@ -388,7 +388,7 @@ the project's own where marked (p).
      - CI
    * - Largest trim step, 10 mismatch samples
      - 30 C
-     - 0.495
+     - 0.494
      -
      -
      - at most 0.6 (p)

@@ -125,7 +125,7 @@ The project adds rows of its own for the findings of the design review:
 | trim_table_match: committed trim table against the tt run | 0.05 C | 5e-7 C | extracted | met |
 | trim_settling: VBE and dVBE within 0.05 C after a TRIM change to and from the lowest code | 10 us | 2.56 us (tt) | extracted | met |
 | trim_monotonic: backward trim steps at 30 C | 0 | 0 | extracted | met |
-| trim_step_mismatch: largest trim step, 10 mismatch samples at tt, 30 C | 0.6 C | 0.495 C | extracted | met |
+| trim_step_mismatch: largest trim step, 10 mismatch samples at tt, 30 C | 0.6 C | 0.494 C | extracted | met |
 | trim_monotonic_mismatch: backward steps, the same 10 samples | 0 | 0 | extracted | met |
 | trim_code_dvbe: dVBE at the end codes, -40 and 125 C | 0.5 % | 0.389 % (tt) | extracted | met |
 | cd_charge_error: sampled Q1 step against DC dVBE | 0.01 % | 0.0059 % (ss_cold) | extracted | met |
@@ -313,36 +313,36 @@ about 300 s is not met: `conversion_cpu` in `signoff/pending`, with its attempts
 
 ## CI time
 
-`.ci/run` in a fresh clone of commit 33d6900 took 92 minutes (5498 s) on this 8-core
-machine and 509 minutes of CPU in all (bash's `times` at its end: 507 min user and
-1.5 min system). After the signoff runs, `make check` prints the time of each bench
+`.ci/run` in a fresh clone of commit 05b9fd7 took 78 minutes (4673 s) on this 8-core
+machine and 425 minutes of CPU in all (bash's `times` at its end: 424 min user and
+1.2 min system). After the signoff runs, `make check` prints the time of each bench
 from its run folders (`tools/run_times.py`: the last write of each run's log less
 the write of its deck):
 
 | Bench | Runs | Time (s) | Longest run (s) |
 |---|---|---|---|
-| conversion | 9: three corners at -40, 27 and 125 C, each with its block runs and the model | 25249 | 3129 |
-| model_error | 3: three corners, block runs and 35 model conversions of 16384 cycles | 1465 | 509 |
-| fault short_cd | 3: model_error at three corners on the patched copy | 747 | 258 |
-| charge | 3: three corners | 649 | 226 |
-| trim | 13: three corners at 30 C, and 10 mismatch samples at tt, 30 C | 567 | 53 |
-| startup | 3: three corners | 230 | 81 |
-| fault open_startup | 3: startup at three corners on the patched copy | 158 | 56 |
-| offset | 3: three corners | 131 | 46 |
-| loop | 9: three corners at their own, -40 and 125 C | 127 | 16 |
-| clkgen | 3: three corners | 87 | 34 |
-| trim_settling | 3: three corners | 48 | 17 |
-| dvbe (fe_core) | 30 mismatch samples at tt, 27 C | 41 | 3 |
-| dvbe (seatherm) | 30 mismatch samples at tt, 27 C | 37 | 2 |
-| vcm | 3: three corners | 37 | 15 |
-| comparator | 3: three corners | 30 | 14 |
-| gradient | 3: three corners | 13 | 5 |
-| dvbe_codes | 3: three corners | 8 | 3 |
-| supply | 3: three corners | 7 | 2 |
+| conversion | 9: three corners at -40, 27 and 125 C, each with its block runs and the model | 20800 | 2555 |
+| model_error | 3: three corners, block runs and 35 model conversions of 16384 cycles | 1216 | 420 |
+| fault short_cd | 3: model_error at three corners on the patched copy | 759 | 262 |
+| charge | 3: three corners | 556 | 193 |
+| trim | 13: three corners at 30 C, and 10 mismatch samples at tt, 30 C | 468 | 51 |
+| startup | 3: three corners | 192 | 65 |
+| fault open_startup | 3: startup at three corners on the patched copy | 151 | 54 |
+| offset | 3: three corners | 124 | 44 |
+| loop | 9: three corners at their own, -40 and 125 C | 91 | 16 |
+| clkgen | 3: three corners | 76 | 28 |
+| trim_settling | 3: three corners | 43 | 16 |
+| dvbe (fe_core) | 30 mismatch samples at tt, 27 C | 34 | 2 |
+| dvbe (seatherm) | 30 mismatch samples at tt, 27 C | 36 | 2 |
+| vcm | 3: three corners | 26 | 9 |
+| comparator | 3: three corners | 19 | 7 |
+| gradient | 3: three corners | 12 | 4 |
+| dvbe_codes | 3: three corners | 7 | 3 |
+| supply | 3: three corners | 9 | 3 |
 | fault open_bank_drain (fe_core) | 1: the layout rebuilt, judged by LVS | 4 | 4 |
-| flow | 1: the routed controller timed and measured again | 3 | 3 |
+| flow | 1: the routed controller timed and measured again | 2 | 2 |
 | logic | 1: the bench around the model and the reset test | 3 | 3 |
-| fault count_drops_last | 1: the logic bench on the patched copy | 1 | 1 |
+| fault count_drops_last | 1: the logic bench on the patched copy | 2 | 2 |
 | kit_rules | 1: the drawn GDS | 1 | 1 |
 | ctrl_cosim | 1: tt | 0 | 0 |
 | all | 136 | 29645 (494 min) | |
