@@ -435,3 +435,17 @@ Planted logic fault that no longer applied
    The patch now leaves the last decision out of the new COUNT load
    (``COUNT <= ones`` for ``ones_next``); on a copy it gives 5 failures of the logic
    bench, as before. Every other check of that run passed.
+
+Tied-off dummies evaluated in every iteration
+   The extracted core holds 16 dummy PMOS with every terminal on VDD and 16 dummy
+   npn13G2 with every terminal on VSS. They carry no current and no charge, but
+   ngspice evaluates each of them in every Newton iteration, 32 of about 405
+   devices in the conversion. ``tools/extracted_selft.py`` now leaves out every
+   device whose terminals all sit on one net when it writes the simulated copy.
+   12 us of the conversion deck at ss_cold, -40 C gave the same 56773 iterations,
+   15574 time points and waveform to the last digit with and without them. The
+   kit's mismatch draws follow netlist order, so the working devices get other
+   draws at the same seed: ``core_dvbe_spread`` at tt read 0.152 % with the
+   dummies and 0.204 % without them at signoff's default seed, and 0.132 to
+   0.184 % against 0.136 to 0.172 % over seeds 1 to 7 (``signoff sim
+   signoff/fe_core.toml dvbe --seed N``), so the spread is the same population.

@@ -12,6 +12,7 @@ layout:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/fe_core.py
 
 # Magic's extraction (the empty selft_netlist drops the project's copy), then that copy with selft=0
+# and without the tied-off dummies
 extract: layout
 	signoff extract signoff/fe_core.toml fe_core -D selft_netlist=
 	$(PYTHON) tools/extracted_selft.py build/extracted/fe_core.spice build/extracted/fe_core_selft0.spice

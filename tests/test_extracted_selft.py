@@ -31,23 +31,41 @@ class ExtractedSelft(unittest.TestCase):
         return source
 
     def test_only_selft_added(self):
-        print("extracted_selft: every line but the added parameter is unchanged")
+        print("extracted_selft: every kept line but the added parameter is unchanged")
         result = run(CASE, self.target)
         self.assertEqual(result.returncode, 0, result.stderr)
         before = CASE.read_text().splitlines()
         after = self.target.read_text().splitlines()
-        self.assertEqual(len(before), len(after))
+        # X0 (all on VDD) and X25 (all on VSS) are the tied-off dummies
+        kept = [line for line in before if not line.startswith(("X0 ", "X25 "))]
+        self.assertEqual(len(kept), len(before) - 2)
+        self.assertEqual(len(kept), len(after))
         changed = []
-        for number, (old, new) in enumerate(zip(before, after), start=1):
+        for number, (old, new) in enumerate(zip(kept, after), start=1):
             if old != new:
-                self.assertEqual(new, old + SUFFIX, f"line {number}")
+                self.assertEqual(new, old + SUFFIX, f"kept line {number}")
                 changed.append(number)
-        # X25, the continuation line of X41, and Xq1; npn13g2l and the MOS lines stay
-        self.assertEqual(changed, [5, 7, 8])
+        # the continuation line of X41, and Xq1; npn13g2l and the MOS lines stay
+        self.assertEqual(changed, [5, 6])
 
     def test_count_printed(self):
         result = run(CASE, self.target)
-        self.assertIn("3 npn13G2 instances", result.stdout)
+        self.assertIn("2 npn13G2 instances", result.stdout)
+        self.assertIn("2 devices with every terminal on one net left out", result.stdout)
+
+    def test_dummy_kinds(self):
+        print("extracted_selft: only devices with every terminal on one net are left out")
+        source = self.write(".subckt core VDD VSS A B\n"
+                            "X1 VDD VDD VDD A sg13_lv_pmos w=1u l=1u\n"
+                            "X2 vss VSS VSS VSS sg13_lv_nmos w=1u l=1u\n"
+                            "X3 A A VSS VSS npn13g2 nx=4\n"
+                            "X4 VSS VSS VSS\n+ VSS npn13g2 nx=4\n"
+                            "X5 B VDD B B sg13_lv_pmos w=1u l=1u\n"
+                            ".ends core\n")
+        result = run(source, self.target)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        names = [line.split()[0] for line in self.target.read_text().splitlines() if line.startswith("X")]
+        self.assertEqual(names, ["X1", "X3", "X5"])
 
     def test_missing_input(self):
         print("extracted_selft: a missing netlist fails")
@@ -81,8 +99,8 @@ class ExtractedSelft(unittest.TestCase):
         self.assertIn("no npn13G2", result.stderr)
 
     def test_selft_already_set(self):
-        source = self.write(CASE.read_text().replace("X25 VSS VSS VSS VSS npn13g2 nx=4",
-                                                     "X25 VSS VSS VSS VSS npn13g2 nx=4 selft=1"))
+        source = self.write(CASE.read_text().replace("Xq1 Q1 Q1 VSS VSS NPN13G2 nx=4",
+                                                     "Xq1 Q1 Q1 VSS VSS NPN13G2 nx=4 selft=1"))
         result = run(source, self.target)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("already sets selft", result.stderr)
