@@ -19,14 +19,20 @@ test: rtl
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) ctrl-test
 
+# Runs that signoff starts at once. The nine conversions are the longest runs, so on five
+# to eight cores at least nine start together and share the cores, rather than the ninth
+# running alone after the others; on fewer cores the last round is short anyway.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell if [ $(CORES) -ge 5 ] && [ $(CORES) -lt 9 ]; then echo 9; else echo $(CORES); fi)
+
 # Run every configuration whole, then show the time of each bench and what stays open
 # Both configurations simulate build/extracted/fe_core_selft0.spice, which extract writes;
 # the flow bench times and measures the routed controller that flow builds
 signoff: rtl extract flow
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  echo "make: signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "make: signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(PYTHON) tools/run_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	$(MAKE) --no-print-directory pending; \
