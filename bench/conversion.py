@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -89,7 +90,26 @@ def simulate(folder, deck):
     for line in text.splitlines():
         if FAILURE.search(line):
             raise BenchError(f"ngspice: {line.strip()} (see {log})")
-    return figures_of(text, FIGURES, str(log))
+    found = figures_of(text, FIGURES, str(log))
+    found.update(work_of(text, str(log)))
+    return found
+
+
+def work_of(text, source):
+    """Newton iterations (operating point and transient) and time points, from ngspice's rusage."""
+    found = {}
+    for name, label in (("newton_iterations", "Total iterations"), ("time_points", "Transient timepoints")):
+        values = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"{source}: '{label}' printed {len(values)} times, expected once")
+        found[name] = int(values[0])
+    return found
+
+
+def children_cpu():
+    """CPU seconds of every child process that has ended so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def controller_power(path=POWER_SHARE):
@@ -118,13 +138,17 @@ def main(argv=None):
         share = controller_power()
 
         # transistors, as the plain deck did
+        cpu = [children_cpu()]
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], arguments.deck)
         transistors = simulate(folder, deck)
+        cpu.append(children_cpu())
 
         # block runs at this corner and temperature, then the model from the same start
         params = model_blocks.run_blocks(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                          corner, float(os.environ["SIGNOFF_VDD"]), DEFAULT_CODE, [temperature], codes=False)
+        cpu.append(children_cpu())
         model = model_run.convert(folder / "model", params, corner, [(temperature, DEFAULT_CODE, CYCLES)], heat=False)[0]
+        cpu.append(children_cpu())
     except (BenchError, model_run.ModelError, model_blocks.BlockError, ValueError, OSError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -139,6 +163,12 @@ def main(argv=None):
     print(f"power_uw = {transistors['power_uw'] + share:.6g}")
     print(f"model_count = {model['count']}")
     print(f"count_diff = {abs(count - model['count'])}")
+    print(f"newton_iterations = {transistors['newton_iterations']}")
+    print(f"time_points = {transistors['time_points']}")
+    print(f"cpu_transistors_s = {cpu[1] - cpu[0]:.1f}")
+    print(f"cpu_blocks_s = {cpu[2] - cpu[1]:.1f}")
+    print(f"cpu_model_s = {cpu[3] - cpu[2]:.1f}")
+    print(f"cpu_s = {cpu[3] - cpu[0]:.1f}")
     return 0
 
 

@@ -53,6 +53,7 @@ while mark < 131e-6
   end
   resume
 end
+rusage all
 let cycles = 128
 let half = supply/2
 
