@@ -442,8 +442,10 @@ Tied-off dummies evaluated in every iteration
    ngspice evaluates each of them in every Newton iteration, 32 of about 405
    devices in the conversion. ``tools/extracted_selft.py`` now leaves out every
    device whose terminals all sit on one net when it writes the simulated copy.
-   12 us of the conversion deck at ss_cold, -40 C gave the same 56773 iterations,
-   15574 time points and waveform to the last digit with and without them. The
+   12 us of the conversion deck at ss_cold, -40 C took 56199 iterations and 15583
+   time points without them against 56773 and 15574 with them, and over the first
+   6 us Y - VCM at the end of each phase 2 differed by at most 0.8 uV, which is the
+   solver's rounding in another matrix order. The
    kit's mismatch draws follow netlist order, so the working devices get other
    draws at the same seed: ``core_dvbe_spread`` at tt read 0.152 % with the
    dummies and 0.204 % without them at signoff's default seed, and 0.132 to
