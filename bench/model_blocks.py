@@ -74,8 +74,8 @@ BAND_ABOVE = 0.005  # V over the threshold plus the Cd step
 # sets the level before cycle 2, whose strobe decides.
 PROBE_CAPACITANCE = 20e-15
 INTEGRATING_CAPACITANCE = 6 * 1.5e-15 * 4.47 ** 2  # six cap_cmim units of 4.47 um, 1.5 fF/um2
-PROBE_TIME = 100e-9  # into the reset cycle's phase 2
-THRESHOLD_LEVELS = (-0.04, 0.06)  # V of Y - VCM that the first bracket spans
+THRESHOLD_CYCLES = 24
+THRESHOLD_SPACING = 0.18e-3  # V
 THRESHOLD_RESOLUTION = 0.25e-3  # V
 WORKERS = 2
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
@@ -491,31 +491,28 @@ def ota_run(folder, header, netlist, temperature):
 
 # Comparator
 
-def probe_range(step, start=0.0):
-    """Probe voltages that put Y - VCM at the ends of THRESHOLD_LEVELS after a cycle of this step."""
-    gain = -PROBE_CAPACITANCE / INTEGRATING_CAPACITANCE
-    return tuple((level - step - start) / gain for level in THRESHOLD_LEVELS)
-
-
-def threshold_run(folder, header, netlist, kit, choice, step, code):
-    """Bisect the Y - VCM at which the comparator flips after one cycle of Cd ('d') or Cv ('v')."""
+def threshold_run(folder, header, netlist, kit, steps, guesses, code):
+    """Search the Y - VCM at which the comparator flips after a Cd and after a Cv cycle, from
+    first estimates; steps and guesses map 'd' and 'v' to a capacitor's step and its estimate."""
     folder.mkdir(parents=True, exist_ok=True)
-    includes, _ = integrator_files(folder, choice)
-    probe_time = FIRST_CYCLE - PERIOD / 2 + PROBE_TIME
-    with open(includes[1], "a") as controls:
-        controls.write(f"vprobe probe 0 pwl(0 0 {probe_time * 1e9:.3f}n 0 {probe_time * 1e9 + 1:.3f}n {{probe}})\n")
-        controls.write(f"cprobe probe x {PROBE_CAPACITANCE!r}\n")
-    low, high = probe_range(step)
-    parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "probe_low": low, "probe_high": high,
+    includes, _ = integrator_files(folder, "d" * THRESHOLD_CYCLES)
+    parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "cycles": THRESHOLD_CYCLES,
+                  "buffer": BUFFER_DELAY, "edge": SOURCE_EDGE, "cd_step": steps["d"], "cv_step": steps["v"],
+                  "cd_guess": guesses["d"], "cv_guess": guesses["v"],
+                  "gain": -PROBE_CAPACITANCE / INTEGRATING_CAPACITANCE, "spacing": THRESHOLD_SPACING,
                   "resolution": THRESHOLD_RESOLUTION}
     text, cpu = run_deck(write_deck(folder, "threshold.sp", header, netlist, parameters, includes=[kit, *includes]))
     source = f"{folder}/threshold.log"
-    found = parse_named(text, ("threshold_low_v", "threshold_high_v", "comparisons", "d_rises"), source)
-    if not 0 < found["threshold_high_v"] - found["threshold_low_v"] <= THRESHOLD_RESOLUTION:
-        raise BlockError(f"{source}: the bracket {found['threshold_low_v']} to {found['threshold_high_v']} V "
-                         f"is not within {THRESHOLD_RESOLUTION * 1e3:g} mV")
-    if found["d_rises"] != 1:
-        raise BlockError(f"{source}: D falls as Y rises")
+    found = {}
+    for choice, prefix in (("d", "cd"), ("v", "cv")):
+        values = parse_named(text, [f"{prefix}_{name}" for name in ("low_v", "high_v", "comparisons", "rises")], source)
+        found[choice] = {name: values[f"{prefix}_{name}"] for name in ("low_v", "high_v", "comparisons", "rises")}
+        low, high = found[choice]["low_v"], found[choice]["high_v"]
+        if not 0 < high - low <= THRESHOLD_RESOLUTION:
+            raise BlockError(f"{source}: the {prefix.capitalize()} bracket {low} to {high} V is not within "
+                             f"{THRESHOLD_RESOLUTION * 1e3:g} mV")
+        if found[choice]["rises"] != 1:
+            raise BlockError(f"{source}: D falls as Y rises after a {prefix.capitalize()} cycle")
     return found, cpu
 
 
