@@ -74,9 +74,17 @@ BAND_ABOVE = 0.005  # V over the threshold plus the Cd step
 # sets the level before cycle 2, whose strobe decides.
 PROBE_CAPACITANCE = 20e-15
 INTEGRATING_CAPACITANCE = 6 * 1.5e-15 * 4.47 ** 2  # six cap_cmim units of 4.47 um, 1.5 fF/um2
-THRESHOLD_CYCLES = 24
-THRESHOLD_SPACING = 0.18e-3  # V
+PROBE_TIME = 100e-9  # into the reset cycle's phase 2
+THRESHOLD_LEVELS = (-0.04, 0.06)  # V of Y - VCM that the grid spans
 THRESHOLD_RESOLUTION = 0.25e-3  # V
+RETRY_STEP = "1n"  # largest step of a threshold run that stopped with timestep too small
+# Grid cells where the search starts, by corner, capacitor and temperature: the cells that it
+# found at each corner's conversion temperatures. A cell that has moved costs comparisons only.
+THRESHOLD_START = {
+    "tt": {"d": {-40: 210, 27: 240, 125: 285}, "v": {-40: 208, 27: 231, 125: 283}},
+    "ss_cold": {"d": {-40: 153, 27: 176, 125: 220}, "v": {-40: 236, 27: 261, 125: 307}},
+    "ff_hot": {"d": {-40: 249, 27: 281, 125: 342}, "v": {-40: 164, 27: 197, 125: 261}},
+}
 WORKERS = 2
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -491,29 +499,75 @@ def ota_run(folder, header, netlist, temperature):
 
 # Comparator
 
-def threshold_run(folder, header, netlist, kit, steps, guesses, code):
-    """Search the Y - VCM at which the comparator flips after a Cd and after a Cv cycle, from
-    first estimates; steps and guesses map 'd' and 'v' to a capacitor's step and its estimate."""
+def probe_range(step, start=0.0):
+    """Probe voltages that put Y - VCM at the ends of THRESHOLD_LEVELS after a cycle of this step."""
+    gain = -PROBE_CAPACITANCE / INTEGRATING_CAPACITANCE
+    return tuple((level - step - start) / gain for level in THRESHOLD_LEVELS)
+
+
+def grid_cells():
+    """Cells between the ends of THRESHOLD_LEVELS: the first power of two that makes one
+    cell narrower than THRESHOLD_RESOLUTION."""
+    cells = 1
+    while (THRESHOLD_LEVELS[1] - THRESHOLD_LEVELS[0]) / cells >= THRESHOLD_RESOLUTION:
+        cells *= 2
+    return cells
+
+
+def start_cell(corner, choice, temperature):
+    """The grid cell where a search starts: the table's at the corner, interpolated in
+    temperature and held beyond its ends, or the middle cell at a corner it lacks."""
+    cells = THRESHOLD_START.get(corner, {}).get(choice)
+    if not cells:
+        return grid_cells() // 2
+    points = sorted(cells.items())
+    if temperature <= points[0][0]:
+        return points[0][1]
+    for (t0, c0), (t1, c1) in zip(points, points[1:]):
+        if temperature <= t1:
+            return round(c0 + (c1 - c0) * (temperature - t0) / (t1 - t0))
+    return points[-1][1]
+
+
+def threshold_run(folder, header, netlist, kit, choice, step, code, start):
+    """Search the Y - VCM at which the comparator flips after one cycle of Cd ('d') or Cv ('v'),
+    from the grid cell start."""
     folder.mkdir(parents=True, exist_ok=True)
-    includes, _ = integrator_files(folder, "d" * THRESHOLD_CYCLES)
-    parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "cycles": THRESHOLD_CYCLES,
-                  "buffer": BUFFER_DELAY, "edge": SOURCE_EDGE, "cd_step": steps["d"], "cv_step": steps["v"],
-                  "cd_guess": guesses["d"], "cv_guess": guesses["v"],
-                  "gain": -PROBE_CAPACITANCE / INTEGRATING_CAPACITANCE, "spacing": THRESHOLD_SPACING,
+    includes, _ = integrator_files(folder, choice)
+    low, high = probe_range(step)
+    parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "probe_time": PROBE_TIME,
+                  "probe_capacitance": PROBE_CAPACITANCE,
+                  "probe_low": low, "probe_high": high, "cells": grid_cells(), "start": start,
                   "resolution": THRESHOLD_RESOLUTION}
-    text, cpu = run_deck(write_deck(folder, "threshold.sp", header, netlist, parameters, includes=[kit, *includes]))
+    deck = write_deck(folder, "threshold.sp", header, netlist, parameters, includes=[kit, *includes])
+    try:
+        text, cpu = run_deck(deck)
+    except BlockError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        text, cpu = retry_shorter(deck, error)
     source = f"{folder}/threshold.log"
-    found = {}
-    for choice, prefix in (("d", "cd"), ("v", "cv")):
-        values = parse_named(text, [f"{prefix}_{name}" for name in ("low_v", "high_v", "comparisons", "rises")], source)
-        found[choice] = {name: values[f"{prefix}_{name}"] for name in ("low_v", "high_v", "comparisons", "rises")}
-        low, high = found[choice]["low_v"], found[choice]["high_v"]
-        if not 0 < high - low <= THRESHOLD_RESOLUTION:
-            raise BlockError(f"{source}: the {prefix.capitalize()} bracket {low} to {high} V is not within "
-                             f"{THRESHOLD_RESOLUTION * 1e3:g} mV")
-        if found[choice]["rises"] != 1:
-            raise BlockError(f"{source}: D falls as Y rises after a {prefix.capitalize()} cycle")
+    found = parse_named(text, ("threshold_low_v", "threshold_high_v", "comparisons", "d_rises", "low_cell"), source)
+    if found["d_rises"] != 1:
+        raise BlockError(f"{source}: D falls as Y rises")
+    if not 0 < found["threshold_high_v"] - found["threshold_low_v"] <= THRESHOLD_RESOLUTION:
+        raise BlockError(f"{source}: the bracket {found['threshold_low_v']} to {found['threshold_high_v']} V "
+                         f"is not within {THRESHOLD_RESOLUTION * 1e3:g} mV")
     return found, cpu
+
+
+def retry_shorter(deck, error):
+    """Run a deck once more with steps of RETRY_STEP at most, after it stopped with timestep too small."""
+    deck = Path(deck)
+    text, count = re.subn(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", rf"\g<1>{RETRY_STEP}", deck.read_text(),
+                          flags=re.M)
+    if count == 0:
+        raise error
+    deck.with_suffix(".log").rename(deck.with_suffix(".timestep.log"))
+    deck.write_text(text)
+    print(f"model_blocks: {deck} stopped with timestep too small; once more with steps of {RETRY_STEP} at most",
+          flush=True)
+    return run_deck(deck)
 
 
 # Parameter file
@@ -735,9 +789,12 @@ def collect_runs(pool, folder, header, netlist, heated, kit, corner, vdd, code, 
 
     # find the threshold at the corner's temperature first, because it centres the charge runs
     thresholds = {}
+    starts = {}
     for choice, step in zip("dv", steps_at(corner_temperature)):
+        start = start_cell(corner, choice, corner_temperature)
         thresholds[choice] = pool.submit(threshold_run, folder / f"threshold_{choice}", header, netlist, kit,
-                                         choice, step, DEFAULT_CODE)
+                                         choice, step, DEFAULT_CODE, start)
+        starts[choice] = start
     if codes:
         (folder / "codes").mkdir(exist_ok=True)
         code_job = pool.submit(codes_rows, folder / "codes", header, netlist)
@@ -748,8 +805,9 @@ def collect_runs(pool, folder, header, netlist, heated, kit, corner, vdd, code, 
         cpu["comparator"] += seconds
         middles[choice] = (found["threshold_low_v"] + found["threshold_high_v"]) / 2
         print(f"model_blocks: after a {'Cd' if choice == 'd' else 'Cv'} cycle the comparator flips between "
-              f"{found['threshold_low_v'] * 1e3:.4f} and {found['threshold_high_v'] * 1e3:.4f} mV of Y - VCM "
-              f"({found['comparisons']:g} comparisons, {seconds:.1f} s of CPU)", flush=True)
+              f"{found['threshold_low_v'] * 1e3:.4f} and {found['threshold_high_v'] * 1e3:.4f} mV of Y - VCM, "
+              f"cell {found['low_cell']:g} of the grid from cell {starts[choice]} ({found['comparisons']:g} "
+              f"comparisons, {seconds:.1f} s of CPU)", flush=True)
     threshold = (middles["d"] + middles["v"]) / 2
 
     jobs = {}

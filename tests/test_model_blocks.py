@@ -7,7 +7,7 @@ import stat
 import sys
 import tempfile
 import unittest
-from contextlib import redirect_stderr
+from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
 from unittest import mock
 
@@ -52,7 +52,7 @@ class Logs(unittest.TestCase):
     def test_named_values(self):
         print("model_blocks: named values, with and without a plot prefix")
         found = blocks.parse_named(case("model_blocks_threshold.log"), ("threshold_low_v", "comparisons"), "log")
-        self.assertEqual(found, {"threshold_low_v": 9.3103e-3, "comparisons": 11.0})
+        self.assertEqual(found, {"threshold_low_v": 9.341846e-3, "comparisons": 2.0})
         found = blocks.parse_named(case("model_blocks_charge.log"), ("vbe_run_v",), "log")
         self.assertAlmostEqual(found["vbe_run_v"], 0.60207652104, places=12)
 
@@ -61,8 +61,8 @@ class Logs(unittest.TestCase):
         text = case("model_blocks_threshold.log")
         for broken in (text.replace("threshold_low_v", "threshold_lo_v"),
                        text + "threshold_low_v = 1e-3\n",
-                       text.replace("9.3103000000e-03", "nan"),
-                       text.replace("9.3103000000e-03", "9.31o3e-03")):
+                       text.replace("9.3418460000e-03", "nan"),
+                       text.replace("9.3418460000e-03", "9.34l846e-03")):
             with self.assertRaises(blocks.BlockError):
                 blocks.parse_named(broken, ("threshold_low_v",), "log")
 
@@ -109,6 +109,101 @@ class Runs(unittest.TestCase):
         for line in ("Warning: singular matrix:  check node n.xvcm.xrt8.nr1#i2", "Note: Starting dynamic gmin stepping",
                      "vbe_run_v = 6.0207652104e-01"):
             self.assertFalse(blocks.FAILURE.search(line), line)
+
+
+class Codes(unittest.TestCase):
+    def test_codes_table(self):
+        print("model_blocks: the 64 codes of a code sweep, in order")
+        rows = blocks.parse_table(case("model_blocks_codes.log"), ("code_n", "vbe_v", "dvbe_v"), 64, "codes")
+        self.assertEqual([row["code_n"] for row in rows], list(range(64)))
+        self.assertAlmostEqual(rows[0]["vbe_v"], 0.58691883384, places=12)
+        self.assertAlmostEqual(rows[63]["dvbe_v"], 0.055845906984, places=12)
+
+    def test_short_codes_table_fails(self):
+        print("model_blocks: a code sweep that stopped after 63 codes fails")
+        text = "\n".join(line for line in case("model_blocks_codes.log").splitlines() if not line.startswith("63\t"))
+        with self.assertRaises(blocks.BlockError):
+            blocks.parse_table(text, ("code_n", "vbe_v", "dvbe_v"), 64, "codes")
+
+
+class Threshold(unittest.TestCase):
+    def fake_ngspice(self, folder, script):
+        tool = Path(folder) / "bin" / "ngspice"
+        tool.parent.mkdir()
+        tool.write_text("#!/bin/sh\n" + script)
+        tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+        return mock.patch.dict(os.environ, {"PATH": f"{tool.parent}{os.pathsep}{os.environ['PATH']}"})
+
+    def search(self, folder, script):
+        kit = Path(folder) / "kit.spice"
+        kit.write_text("* kit\n")
+        with self.fake_ngspice(folder, script), redirect_stdout(io.StringIO()):
+            return blocks.threshold_run(Path(folder) / "threshold_d", "header.spice", "cells.spice", kit, "d", 0.068,
+                                        32, 240)
+
+    def test_grid(self):
+        print("model_blocks: 512 cells, each narrower than the resolution, half as many not")
+        cells = blocks.grid_cells()
+        span = blocks.THRESHOLD_LEVELS[1] - blocks.THRESHOLD_LEVELS[0]
+        self.assertEqual(cells, 512)
+        self.assertLess(span / cells, blocks.THRESHOLD_RESOLUTION)
+        self.assertGreater(span / (cells // 2), blocks.THRESHOLD_RESOLUTION)
+
+    def test_probe_range(self):
+        print("model_blocks: the probe voltages for Y - VCM of -40 and 60 mV after a 68 mV step")
+        low, high = blocks.probe_range(0.068)
+        gain = -blocks.PROBE_CAPACITANCE / blocks.INTEGRATING_CAPACITANCE
+        self.assertAlmostEqual(low * gain + 0.068, -0.04, places=12)
+        self.assertAlmostEqual(high * gain + 0.068, 0.06, places=12)
+        self.assertGreater(low, high)
+
+    def test_start_cells(self):
+        print("model_blocks: start cells at a table temperature, between two, beyond the ends and at another corner")
+        self.assertEqual(blocks.start_cell("tt", "d", 27), 240)
+        self.assertEqual(blocks.start_cell("tt", "d", 0), 228)
+        self.assertEqual(blocks.start_cell("tt", "v", -60), 208)
+        self.assertEqual(blocks.start_cell("ff_hot", "v", 150), 261)
+        self.assertEqual(blocks.start_cell("sf_warm", "d", 27), 256)
+        for corner, choices in blocks.THRESHOLD_START.items():
+            for cells in choices.values():
+                self.assertTrue(all(0 <= cell < blocks.grid_cells() for cell in cells.values()), corner)
+
+    def test_search_log(self):
+        print("model_blocks: a search log gives its bracket and the cell it ended in")
+        with tempfile.TemporaryDirectory() as folder:
+            found, _ = self.search(folder, f"cat {CASES / 'model_blocks_threshold.log'}\n")
+            deck = (Path(folder) / "threshold_d" / "threshold.sp").read_text()
+        self.assertEqual(found["low_cell"], 240)
+        self.assertAlmostEqual(found["threshold_high_v"], 9.532883e-3, places=12)
+        self.assertIn("start=240", deck)
+        self.assertIn("cells=512", deck)
+
+    def test_search_without_cell_or_with_wide_bracket_fails(self):
+        print("model_blocks: a search log without its cell, with a wide bracket or with D falling fails")
+        text = case("model_blocks_threshold.log")
+        for broken in (text.replace("low_cell", "cell"), text.replace("9.5328830000e-03", "9.6328830000e-03"),
+                       text.replace("d_rises = 1.0", "d_rises = 0.0")):
+            with tempfile.TemporaryDirectory() as folder:
+                log = Path(folder) / "broken.log"
+                log.write_text(broken)
+                with self.assertRaises(blocks.BlockError):
+                    self.search(folder, f"cat {log}\n")
+
+    def test_timestep_too_small_runs_once_more(self):
+        print("model_blocks: a search that stops with timestep too small runs once more with 1 ns steps")
+        script = (f"if grep -q '^  tran .* 1n$' \"$2\"; then cat {CASES / 'model_blocks_threshold.log'}; "
+                  f"else cat {CASES / 'model_blocks_failed.log'}; fi\n")
+        with tempfile.TemporaryDirectory() as folder:
+            found, _ = self.search(folder, script)
+            run = Path(folder) / "threshold_d"
+            self.assertTrue((run / "threshold.timestep.log").is_file())
+            self.assertIn("  tran 0.2n $&t_stop 0 1n", (run / "threshold.sp").read_text())
+        self.assertEqual(found["comparisons"], 2)
+
+    def test_timestep_too_small_twice_fails(self):
+        print("model_blocks: a search that stops with timestep too small twice fails")
+        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(blocks.BlockError, "Timestep too small"):
+            self.search(folder, f"cat {CASES / 'model_blocks_failed.log'}\n")
 
 
 class Netlists(unittest.TestCase):

@@ -6,19 +6,24 @@ xbias vdd 0 ife iota ivcm bias
 xota iota iota 0 0 sg13_lv_nmos w=2u l=4u
 xvcm ivcm ivcm 0 0 sg13_lv_nmos w=2u l=4u
 
-* trim inputs
+* trim code from the swept source vcode, TRIM[5:0]
+* Between two codes the changing bits ramp from one level to the other. With steps of
+* whole codes nearly every point fell back to gmin stepping, and an op a code took 45 s.
+.func bit(c, n) {floor(c/n) - 2*floor(c/(2*n))}
+.func ramp(c, n) {bit(floor(c), n) + (bit(floor(c) + 1, n) - bit(floor(c), n))*(c - floor(c))}
 rt5 t5 vt5 1k
 rt4 t4 vt4 1k
 rt3 t3 vt3 1k
 rt2 t2 vt2 1k
 rt1 t1 vt1 1k
 rt0 t0 vt0 1k
-vt5 vt5 0 0
-vt4 vt4 0 0
-vt3 vt3 0 0
-vt2 vt2 0 0
-vt1 vt1 0 0
-vt0 vt0 0 0
+vcode code 0 0
+bt5 vt5 0 v={vdd}*ramp(v(code), 32)
+bt4 vt4 0 v={vdd}*ramp(v(code), 16)
+bt3 vt3 0 v={vdd}*ramp(v(code), 8)
+bt2 vt2 0 v={vdd}*ramp(v(code), 4)
+bt1 vt1 0 v={vdd}*ramp(v(code), 2)
+bt0 vt0 0 v={vdd}*ramp(v(code), 1)
 xtrim vdd 0 ife t5 t4 t3 t2 t1 t0 vbank fe_trim
 
 * bank, array and steering
@@ -39,48 +44,35 @@ vst2 vst2 0 {vdd}
 set numdgt=10
 set width=300
 set height=10000
-save v(q1) v(q8)
+save v(q1) v(q8) v(code)
 
-* Keep every vector in the constants plot, because each op opens a new plot.
+* sweep the codes in eighths in the phase-1 configuration, then in the phase-2 configuration
+dc vcode 0 63 0.125
+let q1_high = v(q1)
+alter vst1 dc = $&vsupply
+alter vst2 dc = 0
+dc vcode 0 63 0.125
+let points = length(v(q8))
+if points < 505
+  echo "fe_codes: sweep stopped early"
+  quit 1
+end
+
+* keep the whole codes in the constants plot and print them
+let sweep_code = v(code)
+let sweep_vbe = v(q8)
+let sweep_dvbe = dc1.q1_high - v(q1)
 setplot const
 let code_n = vector(64)
 let vbe_v = vector(64)
 let dvbe_v = vector(64)
-let q1_high = 0
-let code = 0
-while code < 64
-
-  * set the code
-  let bit5 = vsupply * (floor(code / 32) - 2 * floor(code / 64))
-  let bit4 = vsupply * (floor(code / 16) - 2 * floor(code / 32))
-  let bit3 = vsupply * (floor(code / 8) - 2 * floor(code / 16))
-  let bit2 = vsupply * (floor(code / 4) - 2 * floor(code / 8))
-  let bit1 = vsupply * (floor(code / 2) - 2 * floor(code / 4))
-  let bit0 = vsupply * (code - 2 * floor(code / 2))
-  alter vt5 dc = $&bit5
-  alter vt4 dc = $&bit4
-  alter vt3 dc = $&bit3
-  alter vt2 dc = $&bit2
-  alter vt1 dc = $&bit1
-  alter vt0 dc = $&bit0
-
-  * phase 1, then phase 2
-  alter vst1 dc = 0
-  alter vst2 dc = $&vsupply
-  op
-  let const.q1_high = v(q1)
-  setplot const
-  alter vst1 dc = $&vsupply
-  alter vst2 dc = 0
-  op
-  let const.vbe_v[const.code] = v(q8)
-  let const.dvbe_v[const.code] = const.q1_high - v(q1)
-  setplot const
-  let code_n[code] = code
-  destroy all
-  let code = code + 1
+let k = 0
+while k lt 64
+  let code_n[k] = dc2.sweep_code[8*k]
+  let vbe_v[k] = dc2.sweep_vbe[8*k]
+  let dvbe_v[k] = dc2.sweep_dvbe[8*k]
+  let k = k + 1
 end
-
 print code_n vbe_v dvbe_v
 .endc
 
