@@ -31,7 +31,7 @@ set numdgt=10
 setplot const
 let half = vsupply/2
 let t_held = t_first + period - 1e-9
-let t_stop = t_first + period + strobe_end + 1e-9
+let t_stop = t_first + period + strobe_end + 0.5e-9
 let low = -1
 let high = -1
 let y_low = 0
@@ -39,7 +39,7 @@ let y_high = 0
 let level = 0
 let held = 0
 let jump = 1
-let point = start
+let point = floor(start + 0.5)
 let comparisons = 0
 let d_rises = 1
 save v(y) v(vcm) v(stb) v(d)
@@ -78,7 +78,7 @@ while comparisons lt 2*cells
 
   * done, bisect, or widen the step away from the start
   if (low ge 0) and (high ge 0)
-    if high - low le 1
+    if high - low lt 1.5
       break
     end
     let point = floor((low + high)/2)
