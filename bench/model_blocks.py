@@ -559,9 +559,8 @@ def threshold_run(folder, header, netlist, kit, choice, step, code, start):
     includes, _ = integrator_files(folder, choice)
     low, high = probe_range(step)
     parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "probe_time": PROBE_TIME,
-                  "probe_capacitance": PROBE_CAPACITANCE,
-                  "probe_low": low, "probe_high": high, "cells": grid_cells(), "start": start,
-                  "resolution": THRESHOLD_RESOLUTION}
+                  "probe_capacitance": PROBE_CAPACITANCE, "probe_low": low, "probe_high": high,
+                  "cells": grid_cells(), "start": start}
     deck = write_deck(folder, "threshold.sp", header, netlist, parameters, includes=[kit, *includes])
     try:
         text, cpu = run_deck(deck)
@@ -582,10 +581,11 @@ def threshold_run(folder, header, netlist, kit, choice, step, code, start):
 def retry_shorter(deck, error):
     """Run a deck once more with steps of RETRY_STEP at most, after it stopped with timestep too small."""
     deck = Path(deck)
-    text, count = re.subn(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", rf"\g<1>{RETRY_STEP}", deck.read_text(),
-                          flags=re.M)
-    if count == 0:
+    pattern = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.M)
+    steps = [match.group(2) for match in pattern.finditer(deck.read_text())]
+    if not steps or all(step == RETRY_STEP for step in steps):
         raise error
+    text = pattern.sub(rf"\g<1>{RETRY_STEP}", deck.read_text())
     deck.with_suffix(".log").rename(deck.with_suffix(".timestep.log"))
     deck.write_text(text)
     print(f"model_blocks: {deck} stopped with timestep too small; once more with steps of {RETRY_STEP} at most",

@@ -25,10 +25,9 @@ let y_strobe_v = vector(count)
 let vcmp_strobe_v = vector(count)
 let d_level_v = vector(count)
 
-* Steps of 20 ns at most: from 10 ns the step lines moved by under 1 uV and the run took 4 % less.
 save v(y) v(vcm) v(vcmp) v(stb) v(d) v(q1) v(q8)
 let t_stop = t_first + cycles*period + strobe_end + 5e-9
-tran 0.2n $&t_stop 0 20n
+tran 0.2n $&t_stop 0 10n
 rusage all
 
 * Y against VCM held by the OTA at the end of each phase 2, 1 ns before the top

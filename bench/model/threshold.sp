@@ -1,13 +1,13 @@
 Comparator threshold in the integrator for the model
 
 * The script includes the circuit (integrator_circuit.sp) and switch controls for the
-* reset cycle and one cycle of the capacitor named in the controls. A probe steps the
-* bench source vprobe through 20 fF onto X in the reset cycle's phase 2, a 1 ns ramp
-* from probe_start.
-* Each run holds Y - VCM before cycle 2 at one level, and the strobe of cycle 2 decides.
-* The probe takes the points of a grid of cells between probe_low and probe_high, each
-* a bisection of that bracket down to resolution. The search tests both ends of the
-* cell named by start, widens from there while D stays the same, and then bisects.
+* reset cycle and one cycle of the capacitor named in the controls. In each run vprobe
+* ramps to a probe voltage in 1 ns in the reset cycle's phase 2 and steps X through
+* probe_capacitance, which sets Y - VCM before cycle 2, and the strobe of cycle 2
+* decides. The probe voltages form a grid of cells between probe_low and probe_high,
+* each a bisection of that bracket narrower than the resolution. The search tests both
+* ends of the cell named by start, widens from there while D stays the same, and
+* bisects once D differs.
 
 .csparam vsupply={vdd}
 .csparam t_first={t_first}
@@ -19,7 +19,6 @@ Comparator threshold in the integrator for the model
 .csparam probe_high={probe_high}
 .csparam cells={cells}
 .csparam start={start}
-.csparam resolution={resolution}
 
 vprobe probe 0 pwl(0 0 1 0)
 cprobe probe x {probe_capacitance}
