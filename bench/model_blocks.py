@@ -90,6 +90,8 @@ KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HEATED_MODELS = ("npn13g2",)  # subcircuits that heated_netlist switches to selft=1
 TIED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")  # see untied_netlist
+# kit sections and switches that draw mismatch or process
+DRAWS = re.compile(r"^\s*\.lib\s.*(_mm|_mismatch|_stat)\s*$|mc_(mm|pr)_switch\s*=\s*1", re.I | re.M)
 
 FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|warning from checkvalid|can't evaluate", re.I | re.M)
@@ -241,9 +243,10 @@ def untied_netlist(text, header_text=""):
 
     Such a tied-off dummy carries no current and changes no node, but every Newton iteration
     evaluates it: the 32 dummies of the extracted core cost a tenth of each block run. They
-    stay when the header draws mismatch, whose draws follow the order of the instances.
+    stay when the header draws mismatch or process, because the draws follow the order of
+    the instances.
     """
-    if "mismatch" in header_text.lower():
+    if DRAWS.search(header_text):
         return text, 0
     lines = text.splitlines(keepends=True)
     dropped = set()

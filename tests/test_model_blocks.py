@@ -243,7 +243,10 @@ class Netlists(unittest.TestCase):
     def test_untied_netlist_keeps_all_under_mismatch(self):
         print("model_blocks: nothing left out when the header draws mismatch")
         text = case("model_blocks_core.spice")
-        self.assertEqual(blocks.untied_netlist(text, ".lib cornerMOSlv.lib mos_tt_mismatch\n"), (text, 0))
+        for header in (".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n", ".LIB /kit/cornerHBT.lib hbt_typ_stat\n",
+                       ".param mc_mm_switch=1\n"):
+            self.assertEqual(blocks.untied_netlist(text, header), (text, 0), header)
+        self.assertEqual(blocks.untied_netlist(text, ".lib /kit/cornerMOSlv.lib mos_tt\n")[1], 3)
 
     def test_kit_cells(self):
         print("model_blocks: kit cells that the netlist lacks, from the library")
