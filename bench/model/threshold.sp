@@ -38,6 +38,8 @@ let y_high = 0
 let level = 0
 let held = 0
 let jump = 1
+
+* .csparam hands the start cell over a few 1e-14 off its integer, so round it
 let point = floor(start + 0.5)
 let comparisons = 0
 let d_rises = 1
