@@ -78,8 +78,9 @@ PROBE_TIME = 100e-9  # into the reset cycle's phase 2
 THRESHOLD_LEVELS = (-0.04, 0.06)  # V of Y - VCM that the grid spans
 THRESHOLD_RESOLUTION = 0.25e-3  # V
 RETRY_STEP = "1n"  # largest step of a threshold run that stopped with timestep too small
-# Grid cells where the search starts, by corner, capacitor and temperature: the cells that it
-# found at each corner's conversion temperatures. A cell that has moved costs comparisons only.
+# Grid cells where the threshold search starts, by corner, capacitor and temperature: the cells
+# it ended in at each corner's conversion temperatures, as the block runs print them. A start
+# that no longer holds the threshold costs runs, not accuracy.
 THRESHOLD_START = {
     "tt": {"d": {-40: 210, 27: 240, 125: 285}, "v": {-40: 208, 27: 231, 125: 283}},
     "ss_cold": {"d": {-40: 153, 27: 176, 125: 220}, "v": {-40: 236, 27: 261, 125: 307}},
