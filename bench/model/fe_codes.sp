@@ -7,8 +7,9 @@ xota iota iota 0 0 sg13_lv_nmos w=2u l=4u
 xvcm ivcm ivcm 0 0 sg13_lv_nmos w=2u l=4u
 
 * trim code from the swept source vcode, TRIM[5:0]
-* Between two codes the changing bits ramp from one level to the other. With steps of
-* whole codes nearly every point fell back to gmin stepping, and an op a code took 45 s.
+* The bits that change between two codes ramp over the eighths of the sweep between them.
+* With an op for each code, or steps of whole codes, nearly every point fell back to gmin
+* stepping (45 s at tt against 8 s).
 .func bit(c, n) {floor(c/n) - 2*floor(c/(2*n))}
 .func ramp(c, n) {bit(floor(c), n) + (bit(floor(c) + 1, n) - bit(floor(c), n))*(c - floor(c))}
 rt5 t5 vt5 1k
