@@ -75,12 +75,24 @@ BAND_ABOVE = 0.005  # V over the threshold plus the Cd step
 PROBE_CAPACITANCE = 20e-15
 INTEGRATING_CAPACITANCE = 6 * 1.5e-15 * 4.47 ** 2  # six cap_cmim units of 4.47 um, 1.5 fF/um2
 PROBE_TIME = 100e-9  # into the reset cycle's phase 2
-THRESHOLD_LEVELS = (-0.04, 0.06)  # V of Y - VCM that the first bracket spans
+THRESHOLD_LEVELS = (-0.04, 0.06)  # V of Y - VCM that the grid spans
 THRESHOLD_RESOLUTION = 0.25e-3  # V
+RETRY_STEP = "1n"  # largest step of a threshold run that stopped with timestep too small
+# Grid cells where the threshold search starts, by corner, capacitor and temperature: the cells
+# it ended in at each corner's conversion temperatures, as the block runs print them. A start
+# that no longer holds the threshold costs runs, not accuracy.
+THRESHOLD_START = {
+    "tt": {"d": {-40: 210, 27: 240, 125: 285}, "v": {-40: 208, 27: 231, 125: 283}},
+    "ss_cold": {"d": {-40: 153, 27: 176, 125: 220}, "v": {-40: 236, 27: 261, 125: 307}},
+    "ff_hot": {"d": {-40: 249, 27: 281, 125: 342}, "v": {-40: 164, 27: 197, 125: 261}},
+}
 WORKERS = 2
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HEATED_MODELS = ("npn13g2",)  # subcircuits that heated_netlist switches to selft=1
+TIED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")  # see untied_netlist
+# kit sections and switches that draw mismatch or process
+DRAWS = re.compile(r"^\s*\.lib\s.*(_mm|_mismatch|_stat)\s*$|mc_(mm|pr)_switch\s*=\s*1", re.I | re.M)
 
 FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|warning from checkvalid|can't evaluate", re.I | re.M)
@@ -225,6 +237,29 @@ def heated_netlist(text):
     if count == 0:
         raise BlockError("no npn13G2 instance with current in the netlist")
     return "".join(lines), count
+
+
+def untied_netlist(text, header_text=""):
+    """The netlist without the kit devices whose pins all sit on one net, and how many there were.
+
+    Such a tied-off dummy carries no current and changes no node, but every Newton iteration
+    evaluates it: the 32 dummies of the extracted core cost a tenth of each block run. They
+    stay when the header draws mismatch or process, because the draws follow the order of
+    the instances.
+    """
+    if DRAWS.search(header_text):
+        return text, 0
+    lines = text.splitlines(keepends=True)
+    dropped = set()
+    for group in statements(lines):
+        fields = " ".join(lines[index].lstrip("+") for index in group).split()
+        names = [field for field in fields[1:] if "=" not in field]
+        if not fields or fields[0][:1] not in "xX" or len(names) < 3 or names[-1].lower() not in TIED_MODELS:
+            continue
+        if len({name.lower() for name in names[:-1]}) == 1:
+            dropped.update(group)
+    kept = "".join(line for index, line in enumerate(lines) if index not in dropped)
+    return kept, len([index for index in dropped if not lines[index].startswith("+")])
 
 
 def kit_cells(netlist_text, library, cells=KIT_CELLS):
@@ -497,26 +532,69 @@ def probe_range(step, start=0.0):
     return tuple((level - step - start) / gain for level in THRESHOLD_LEVELS)
 
 
-def threshold_run(folder, header, netlist, kit, choice, step, code):
-    """Bisect the Y - VCM at which the comparator flips after one cycle of Cd ('d') or Cv ('v')."""
+def grid_cells():
+    """Cells between the ends of THRESHOLD_LEVELS: the first power of two that makes one
+    cell narrower than THRESHOLD_RESOLUTION."""
+    cells = 1
+    while (THRESHOLD_LEVELS[1] - THRESHOLD_LEVELS[0]) / cells >= THRESHOLD_RESOLUTION:
+        cells *= 2
+    return cells
+
+
+def start_cell(corner, choice, temperature):
+    """The grid cell where a search starts: the table's at the corner, interpolated in
+    temperature and held beyond its ends, or the middle cell at a corner it lacks."""
+    cells = THRESHOLD_START.get(corner, {}).get(choice)
+    if not cells:
+        return grid_cells() // 2
+    points = sorted(cells.items())
+    if temperature <= points[0][0]:
+        return points[0][1]
+    for (t0, c0), (t1, c1) in zip(points, points[1:]):
+        if temperature <= t1:
+            return round(c0 + (c1 - c0) * (temperature - t0) / (t1 - t0))
+    return points[-1][1]
+
+
+def threshold_run(folder, header, netlist, kit, choice, step, code, start):
+    """Search the Y - VCM at which the comparator flips after one cycle of Cd ('d') or Cv ('v'),
+    from the grid cell start."""
     folder.mkdir(parents=True, exist_ok=True)
     includes, _ = integrator_files(folder, choice)
-    probe_time = FIRST_CYCLE - PERIOD / 2 + PROBE_TIME
-    with open(includes[1], "a") as controls:
-        controls.write(f"vprobe probe 0 pwl(0 0 {probe_time * 1e9:.3f}n 0 {probe_time * 1e9 + 1:.3f}n {{probe}})\n")
-        controls.write(f"cprobe probe x {PROBE_CAPACITANCE!r}\n")
     low, high = probe_range(step)
-    parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "probe_low": low, "probe_high": high,
-                  "resolution": THRESHOLD_RESOLUTION}
-    text, cpu = run_deck(write_deck(folder, "threshold.sp", header, netlist, parameters, includes=[kit, *includes]))
+    parameters = {"code": code, "t_first": FIRST_CYCLE, "period": PERIOD, "probe_time": PROBE_TIME,
+                  "probe_capacitance": PROBE_CAPACITANCE, "probe_low": low, "probe_high": high,
+                  "cells": grid_cells(), "start": start}
+    deck = write_deck(folder, "threshold.sp", header, netlist, parameters, includes=[kit, *includes])
+    try:
+        text, cpu = run_deck(deck)
+    except BlockError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        text, cpu = retry_shorter(deck, error)
     source = f"{folder}/threshold.log"
-    found = parse_named(text, ("threshold_low_v", "threshold_high_v", "comparisons", "d_rises"), source)
+    found = parse_named(text, ("threshold_low_v", "threshold_high_v", "comparisons", "d_rises", "low_cell"), source)
+    if found["d_rises"] != 1:
+        raise BlockError(f"{source}: D falls as Y rises")
     if not 0 < found["threshold_high_v"] - found["threshold_low_v"] <= THRESHOLD_RESOLUTION:
         raise BlockError(f"{source}: the bracket {found['threshold_low_v']} to {found['threshold_high_v']} V "
                          f"is not within {THRESHOLD_RESOLUTION * 1e3:g} mV")
-    if found["d_rises"] != 1:
-        raise BlockError(f"{source}: D falls as Y rises")
     return found, cpu
+
+
+def retry_shorter(deck, error):
+    """Run a deck once more with steps of RETRY_STEP at most, after it stopped with timestep too small."""
+    deck = Path(deck)
+    pattern = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.M)
+    steps = [match.group(2) for match in pattern.finditer(deck.read_text())]
+    if not steps or all(step == RETRY_STEP for step in steps):
+        raise error
+    text = pattern.sub(rf"\g<1>{RETRY_STEP}", deck.read_text())
+    deck.with_suffix(".log").rename(deck.with_suffix(".timestep.log"))
+    deck.write_text(text)
+    print(f"model_blocks: {deck} stopped with timestep too small; once more with steps of {RETRY_STEP} at most",
+          flush=True)
+    return run_deck(deck)
 
 
 # Parameter file
@@ -673,11 +751,14 @@ def run_blocks(folder, header, netlist, corner, vdd, code, charge_temps, codes=T
     kit = folder / "kit_cells.spice"
     kit.write_text("* Kit cells for the block decks, copied from the PDK by bench/model_blocks.py\n"
                    + kit_cells(netlist_text, Path(pdk) / KIT_LIBRARY))
-    heated_text, heated_count = heated_netlist(netlist_text)
+    untied_text, tied = untied_netlist(netlist_text, Path(header).read_text())
+    netlist = folder / "cells_untied.spice"
+    netlist.write_text(untied_text)
+    heated_text, heated_count = heated_netlist(untied_text)
     heated = folder / "cells_selft1.spice"
     heated.write_text(heated_text)
-    print(f"model_blocks: {corner}, {vdd:g} V, {corner_temperature:g} C, trim code {code}; selft=1 on "
-          f"{heated_count} npn13G2 instances in {heated}", flush=True)
+    print(f"model_blocks: {corner}, {vdd:g} V, {corner_temperature:g} C, trim code {code}; {tied} tied-off devices "
+          f"left out; selft=1 on {heated_count} npn13G2 instances in {heated}", flush=True)
 
     cpu = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -710,7 +791,10 @@ def sweep_table(folder, header, netlist, code):
     """The temperature table alone, at one trim code (the trimmed code of a part)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    heated_text, _ = heated_netlist(Path(netlist).read_text())
+    untied_text, _ = untied_netlist(Path(netlist).read_text(), Path(header).read_text())
+    netlist = folder / "cells_untied.spice"
+    netlist.write_text(untied_text)
+    heated_text, _ = heated_netlist(untied_text)
     heated = folder / "cells_selft1.spice"
     heated.write_text(heated_text)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -738,9 +822,12 @@ def collect_runs(pool, folder, header, netlist, heated, kit, corner, vdd, code, 
 
     # find the threshold at the corner's temperature first, because it centres the charge runs
     thresholds = {}
+    starts = {}
     for choice, step in zip("dv", steps_at(corner_temperature)):
+        start = start_cell(corner, choice, corner_temperature)
         thresholds[choice] = pool.submit(threshold_run, folder / f"threshold_{choice}", header, netlist, kit,
-                                         choice, step, DEFAULT_CODE)
+                                         choice, step, DEFAULT_CODE, start)
+        starts[choice] = start
     if codes:
         (folder / "codes").mkdir(exist_ok=True)
         code_job = pool.submit(codes_rows, folder / "codes", header, netlist)
@@ -751,8 +838,9 @@ def collect_runs(pool, folder, header, netlist, heated, kit, corner, vdd, code, 
         cpu["comparator"] += seconds
         middles[choice] = (found["threshold_low_v"] + found["threshold_high_v"]) / 2
         print(f"model_blocks: after a {'Cd' if choice == 'd' else 'Cv'} cycle the comparator flips between "
-              f"{found['threshold_low_v'] * 1e3:.4f} and {found['threshold_high_v'] * 1e3:.4f} mV of Y - VCM "
-              f"({found['comparisons']:g} comparisons, {seconds:.1f} s of CPU)", flush=True)
+              f"{found['threshold_low_v'] * 1e3:.4f} and {found['threshold_high_v'] * 1e3:.4f} mV of Y - VCM, "
+              f"cell {found['low_cell']:g} of the grid from cell {starts[choice]} ({found['comparisons']:g} "
+              f"comparisons, {seconds:.1f} s of CPU)", flush=True)
     threshold = (middles["d"] + middles["v"]) / 2
 
     jobs = {}

@@ -1,20 +1,27 @@
 Comparator threshold in the integrator for the model
 
-* The script includes the circuit (integrator_circuit.sp), switch controls for the
-* reset cycle and one cycle of the capacitor named in the controls, and a probe that
-* steps a bench source by {probe} V through 20 fF onto X in the reset cycle's phase 2.
-* The search bisects the probe between probe_low and probe_high until Y - VCM, held
-* before cycle 2, brackets the level at which the strobe of cycle 2 flips D to within
-* resolution.
+* The script includes the circuit (integrator_circuit.sp) and switch controls for the
+* reset cycle and one cycle of the capacitor named in the controls. In each run vprobe
+* ramps to a probe voltage in 1 ns in the reset cycle's phase 2 and steps X through
+* probe_capacitance, which sets Y - VCM before cycle 2, and the strobe of cycle 2
+* decides. The probe voltages form a grid of cells between probe_low and probe_high,
+* each a bisection of that bracket narrower than the resolution. The search tests both
+* ends of the cell named by start, widens from there while D stays the same, and
+* bisects once D differs.
 
-.param probe=0
 .csparam vsupply={vdd}
 .csparam t_first={t_first}
 .csparam period={period}
 .csparam strobe_end={e_stb_fall}
+.csparam probe_start={t_first - period/2 + probe_time}
+.csparam probe_end={t_first - period/2 + probe_time + 1e-9}
 .csparam probe_low={probe_low}
 .csparam probe_high={probe_high}
-.csparam resolution={resolution}
+.csparam cells={cells}
+.csparam start={start}
+
+vprobe probe 0 pwl(0 0 1 0)
+cprobe probe x {probe_capacitance}
 
 .control
 set numdgt=10
@@ -23,31 +30,26 @@ set numdgt=10
 setplot const
 let half = vsupply/2
 let t_held = t_first + period - 1e-9
-let t_stop = t_first + period + strobe_end + 5e-9
-let low = probe_low
-let high = probe_high
-let level_low = 0
-let level_high = 0
+let t_stop = t_first + period + strobe_end + 0.5e-9
+let low = -1
+let high = -1
 let y_low = 0
 let y_high = 0
 let level = 0
 let held = 0
+let jump = 1
+
+* .csparam hands the start cell over a few 1e-14 off its integer, so round it
+let point = floor(start + 0.5)
 let comparisons = 0
+let d_rises = 1
 save v(y) v(vcm) v(stb) v(d)
 
-* the bracket's ends first, then halves of it; measures keep six digits, so
-* they take Y - VCM, not the node voltages
-let step = 0
-while step lt 30
-  let value = (low + high)/2
-  if step = 0
-    let value = low
-  end
-  if step = 1
-    let value = high
-  end
-  alterparam probe = $&value
-  reset
+while comparisons lt 2*cells
+
+  * one run at a grid point; measures keep six digits, so they take Y - VCM
+  let value = probe_low + (probe_high - probe_low)*point/cells
+  alter @vprobe[pwl] = [ 0 0 $&probe_start 0 $&probe_end $&value ]
   tran 0.2n $&t_stop 0 10n
   let y_vcm = v(y) - v(vcm)
   meas tran y_end find y_vcm at=$&t_held
@@ -57,42 +59,59 @@ while step lt 30
   setplot const
   destroy all
   let comparisons = comparisons + 1
-  if step = 0
-    let y_low = held
-    let level_low = level
-  end
-  if step = 1
-    let y_high = held
-    let level_high = level
-    if (level_low gt half) = (level_high gt half)
-      echo "threshold: D is the same at Y - VCM = $&y_low V and $&y_high V"
-      quit 1
-    end
-  end
-  if step gt 1
-    if (level gt half) = (level_low gt half)
-      let low = value
-      let y_low = held
-    else
-      let high = value
+
+  * the highest point with D low and the lowest with D high
+  if level gt half
+    if (high lt 0) or (point lt high)
+      let high = point
       let y_high = held
     end
+  else
+    if point gt low
+      let low = point
+      let y_low = held
+    end
   end
-  let step = step + 1
-  if step gt 1 and abs(y_high - y_low) lt resolution
+  if (high ge 0) and (low gt high)
+    let d_rises = 0
     break
+  end
+
+  * done, bisect, or widen the step away from the start
+  if (low ge 0) and (high ge 0)
+    if high - low lt 1.5
+      break
+    end
+    let point = floor((low + high)/2)
+  else
+    if high lt 0
+      if low ge cells
+        echo "threshold: D is low at the top of the bracket, Y - VCM = $&y_low V"
+        quit 1
+      end
+      let point = low + jump
+      if point gt cells
+        let point = cells
+      end
+    else
+      if high le 0
+        echo "threshold: D is high at the bottom of the bracket, Y - VCM = $&y_high V"
+        quit 1
+      end
+      let point = high - jump
+      if point lt 0
+        let point = 0
+      end
+    end
+    let jump = 2*jump
   end
 end
 
 * the flip level, with D low below it
 let threshold_low_v = y_low
 let threshold_high_v = y_high
-if y_low gt y_high
-  let threshold_low_v = y_high
-  let threshold_high_v = y_low
-end
-let d_rises = (level_high gt half) = (y_high gt y_low)
-print threshold_low_v threshold_high_v comparisons d_rises
+let low_cell = low
+print threshold_low_v threshold_high_v comparisons d_rises low_cell
 .endc
 
 .end
