@@ -90,9 +90,6 @@ WORKERS = 2
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HEATED_MODELS = ("npn13g2",)  # subcircuits that heated_netlist switches to selft=1
-TIED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")  # see untied_netlist
-# kit sections and switches that draw mismatch or process
-DRAWS = re.compile(r"^\s*\.lib\s.*(_mm|_mismatch|_stat)\s*$|mc_(mm|pr)_switch\s*=\s*1", re.I | re.M)
 
 FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|warning from checkvalid|can't evaluate", re.I | re.M)
@@ -237,29 +234,6 @@ def heated_netlist(text):
     if count == 0:
         raise BlockError("no npn13G2 instance with current in the netlist")
     return "".join(lines), count
-
-
-def untied_netlist(text, header_text=""):
-    """The netlist without the kit devices whose pins all sit on one net, and how many there were.
-
-    Such a tied-off dummy carries no current and changes no node, but every Newton iteration
-    evaluates it: the 32 dummies of the extracted core cost a tenth of each block run. They
-    stay when the header draws mismatch or process, because the draws follow the order of
-    the instances.
-    """
-    if DRAWS.search(header_text):
-        return text, 0
-    lines = text.splitlines(keepends=True)
-    dropped = set()
-    for group in statements(lines):
-        fields = " ".join(lines[index].lstrip("+") for index in group).split()
-        names = [field for field in fields[1:] if "=" not in field]
-        if not fields or fields[0][:1] not in "xX" or len(names) < 3 or names[-1].lower() not in TIED_MODELS:
-            continue
-        if len({name.lower() for name in names[:-1]}) == 1:
-            dropped.update(group)
-    kept = "".join(line for index, line in enumerate(lines) if index not in dropped)
-    return kept, len([index for index in dropped if not lines[index].startswith("+")])
 
 
 def kit_cells(netlist_text, library, cells=KIT_CELLS):
@@ -751,14 +725,11 @@ def run_blocks(folder, header, netlist, corner, vdd, code, charge_temps, codes=T
     kit = folder / "kit_cells.spice"
     kit.write_text("* Kit cells for the block decks, copied from the PDK by bench/model_blocks.py\n"
                    + kit_cells(netlist_text, Path(pdk) / KIT_LIBRARY))
-    untied_text, tied = untied_netlist(netlist_text, Path(header).read_text())
-    netlist = folder / "cells_untied.spice"
-    netlist.write_text(untied_text)
-    heated_text, heated_count = heated_netlist(untied_text)
+    heated_text, heated_count = heated_netlist(netlist_text)
     heated = folder / "cells_selft1.spice"
     heated.write_text(heated_text)
-    print(f"model_blocks: {corner}, {vdd:g} V, {corner_temperature:g} C, trim code {code}; {tied} tied-off devices "
-          f"left out; selft=1 on {heated_count} npn13G2 instances in {heated}", flush=True)
+    print(f"model_blocks: {corner}, {vdd:g} V, {corner_temperature:g} C, trim code {code}; selft=1 on "
+          f"{heated_count} npn13G2 instances in {heated}", flush=True)
 
     cpu = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -791,10 +762,7 @@ def sweep_table(folder, header, netlist, code):
     """The temperature table alone, at one trim code (the trimmed code of a part)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    untied_text, _ = untied_netlist(Path(netlist).read_text(), Path(header).read_text())
-    netlist = folder / "cells_untied.spice"
-    netlist.write_text(untied_text)
-    heated_text, _ = heated_netlist(untied_text)
+    heated_text, _ = heated_netlist(Path(netlist).read_text())
     heated = folder / "cells_selft1.spice"
     heated.write_text(heated_text)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

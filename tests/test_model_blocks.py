@@ -228,26 +228,6 @@ class Netlists(unittest.TestCase):
         with self.assertRaises(blocks.BlockError):
             blocks.heated_netlist(".subckt fe_core A B\nR1 A B 1k\n.ends\n")
 
-    def test_untied_netlist_drops_tied_off_devices(self):
-        print("model_blocks: tied-off dummies left out, a continued one whole, the rest untouched")
-        text = case("model_blocks_core.spice") + "X27 VDD VDD\n+ VDD VDD sg13_lv_pmos w=10u l=8u\nX28 VDD VDD VDD VDD bias\n"
-        untied, count = blocks.untied_netlist(text, "* tt\n.temp 27\n")
-        self.assertEqual(count, 4)
-        kept = untied.splitlines()
-        for name in ("X0 ", "X25 ", "X26 ", "X27 ", "+ VDD VDD sg13_lv_pmos"):
-            self.assertFalse(any(line.startswith(name) for line in kept), name)
-        for name in ("X1 ", "X41 ", "X42 ", "+ nx=4 selft=0", "Xq1 ", "X28 ", ".subckt", ".ends"):
-            self.assertTrue(any(line.startswith(name) for line in kept), name)
-        self.assertEqual(blocks.heated_netlist(untied)[1], 3)
-
-    def test_untied_netlist_keeps_all_under_mismatch(self):
-        print("model_blocks: nothing left out when the header draws mismatch")
-        text = case("model_blocks_core.spice")
-        for header in (".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n", ".LIB /kit/cornerHBT.lib hbt_typ_stat\n",
-                       ".param mc_mm_switch=1\n"):
-            self.assertEqual(blocks.untied_netlist(text, header), (text, 0), header)
-        self.assertEqual(blocks.untied_netlist(text, ".lib /kit/cornerMOSlv.lib mos_tt\n")[1], 3)
-
     def test_kit_cells(self):
         print("model_blocks: kit cells that the netlist lacks, from the library")
         library = CASES / "model_blocks_kit.spice"
