@@ -8,19 +8,24 @@ xbias vdd 0 ife iota ivcm bias
 xota iota iota 0 0 sg13_lv_nmos w=2u l=4u
 xvcm ivcm ivcm 0 0 sg13_lv_nmos w=2u l=4u
 
-* trim inputs
+* trim code from the swept source vcode, TRIM[5:0]
+* The bits that change between two codes ramp over the eighths of the sweep between them,
+* as in the model's code deck: an op for each code fell back to gmin stepping nearly every time.
+.func bit(c, n) {floor(c/n) - 2*floor(c/(2*n))}
+.func ramp(c, n) {bit(floor(c), n) + (bit(floor(c) + 1, n) - bit(floor(c), n))*(c - floor(c))}
 rt5 t5 vt5 1k
 rt4 t4 vt4 1k
 rt3 t3 vt3 1k
 rt2 t2 vt2 1k
 rt1 t1 vt1 1k
 rt0 t0 vt0 1k
-vt5 vt5 0 0
-vt4 vt4 0 0
-vt3 vt3 0 0
-vt2 vt2 0 0
-vt1 vt1 0 0
-vt0 vt0 0 0
+vcode code 0 0
+bt5 vt5 0 v={vdd}*ramp(v(code), 32)
+bt4 vt4 0 v={vdd}*ramp(v(code), 16)
+bt3 vt3 0 v={vdd}*ramp(v(code), 8)
+bt2 vt2 0 v={vdd}*ramp(v(code), 4)
+bt1 vt1 0 v={vdd}*ramp(v(code), 2)
+bt0 vt0 0 v={vdd}*ramp(v(code), 1)
 xtrim vdd 0 ife t5 t4 t3 t2 t1 t0 vbank fe_trim
 
 * bank, array and steering
@@ -33,46 +38,34 @@ vst2 vst2 0 {vdd}
 
 .csparam vsupply={vdd}
 
-.control
-save v(q1) v(q8)
+* A sweep starts each point from the last, so at the header's reltol=1e-4 it stops
+* converging up to 50 uV short in VBE and dVBE; the tighter tolerances hold it to the
+* op of each code that it replaces.
+.option reltol=1e-6 vntol=1e-9
 
-* Keep every vector in the constants plot, because each op opens a new plot.
+.control
+save v(q1) v(q8) v(code)
+
+* sweep the codes in eighths in the phase-1 configuration, then in the phase-2 configuration
+dc vcode 0 63 0.125
+let q1_high = v(q1)
+alter vst1 dc = $&vsupply
+alter vst2 dc = 0
+dc vcode 0 63 0.125
+if length(v(q8)) < 505
+  echo "trim: sweep stopped early"
+  quit 1
+end
+let sweep_vbe = v(q8)
+let sweep_dvbe = dc1.q1_high - v(q1)
+
+* reading from the transfer at each whole code, kept in the constants plot
 setplot const
 let reading = vector(64)
-let q1_high = 0
-let vbe = 0
-let dvbe = 0
 let code = 0
 while code < 64
-
-  * set the code
-  let bit5 = vsupply * (floor(code / 32) - 2 * floor(code / 64))
-  let bit4 = vsupply * (floor(code / 16) - 2 * floor(code / 32))
-  let bit3 = vsupply * (floor(code / 8) - 2 * floor(code / 16))
-  let bit2 = vsupply * (floor(code / 4) - 2 * floor(code / 8))
-  let bit1 = vsupply * (floor(code / 2) - 2 * floor(code / 4))
-  let bit0 = vsupply * (code - 2 * floor(code / 2))
-  alter vt5 dc = $&bit5
-  alter vt4 dc = $&bit4
-  alter vt3 dc = $&bit3
-  alter vt2 dc = $&bit2
-  alter vt1 dc = $&bit1
-  alter vt0 dc = $&bit0
-
-  * phase 1, then phase 2
-  alter vst1 dc = 0
-  alter vst2 dc = $&vsupply
-  op
-  let const.q1_high = v(q1)
-  setplot const
-  alter vst1 dc = $&vsupply
-  alter vst2 dc = 0
-  op
-  let const.vbe = v(q8)
-  let const.dvbe = q1_high - v(q1)
-  setplot const
-
-  * reading from the transfer
+  let vbe = dc2.sweep_vbe[8*code]
+  let dvbe = dc2.sweep_dvbe[8*code]
   let mu = alpha * dvbe / (vbe + alpha * dvbe)
   let reading[code] = tr_a * mu + tr_b + tr_c * mu * mu
   let code = code + 1

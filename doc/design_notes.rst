@@ -451,3 +451,13 @@ Tied-off dummies evaluated in every iteration
    dummies and 0.204 % without them at signoff's default seed, and 0.132 to
    0.184 % against 0.136 to 0.172 % over seeds 1 to 7 (``signoff sim
    signoff/fe_core.toml dvbe --seed N``), so the spread is the same population.
+
+Trim bench spent its time in gmin stepping
+   The trim bench took an op for each of the 64 codes in both steering states, and
+   nearly every op fell back to gmin stepping, about 31 s a run at tt with 13 runs
+   in CI. It now sweeps the codes as one DC sweep in eighths of a code, with the
+   changing bits ramped between codes, as the model's code deck does, at reltol 1e-6
+   and vntol 1e-9 (a sweep starts each point from the last and would otherwise stop
+   up to 50 uV short). At tt the ranges read the same to six digits (10.4208 and
+   9.02412 C) and no step moved by more than 4.2e-5 C: 11 s against 31 s (``signoff
+   sim signoff/seatherm.toml trim --corner tt --samples 0``, old and new deck).
