@@ -57,14 +57,13 @@ xlstbp stb vdd 0 pload
 xlrstl rstl 0 nload
 
 .control
-save vdd clk p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti xdut.p2e xdut.p1n vddc#branch
+save vdd clk p1e p2 txd tvd txv tvv bvs bqv st1n st2n stb rstl rsti xdut.p1n vddc#branch
 tran 10n 4.8u
 let vh = 0.5*v(vdd)[0]
 let von = 0.25*v(vdd)[0]
 let voff = 0.75*v(vdd)[0]
 
 * Rising edge at 2.5 us, Cv was selected
-meas tran t_p2e_fall when v(xdut.p2e)=$&vh fall=1 td=2.45u
 meas tran t_p2_fall when v(p2)=$&vh fall=1 td=2.45u
 meas tran t_st1n_fall when v(st1n)=$&vh fall=1 td=2.45u
 meas tran t_st2n_rise when v(st2n)=$&vh rise=1 td=2.45u
@@ -95,7 +94,7 @@ meas tran t_bqv_rise when v(bqv)=$&vh rise=1 td=3.95u
 meas tran i_avg avg vddc#branch from=2.5u to=3.5u
 
 * Gaps in ns
-let gap_p2e_p2_ns = 1e9*(t_p2_fall - t_p2e_fall)
+let gap_tx_p2_ns = 1e9*(t_p2_fall - t_txv_fall)
 let gap_p2_st_ns = 1e9*(t_st1n_fall - t_p2_fall)
 let make_ns = 1e9*(t_st2n_rise - t_st1n_fall)
 let gap_st_p1_ns = 1e9*(t_p1e_rise - t_st2n_rise)
@@ -130,11 +129,11 @@ meas tran rsti_idle find v(rsti) at=0.4u
 meas tran rsti_rise when v(rsti)=$&vh rise=1 td=1.1u
 
 let gaps = 1
-foreach gap gap_p2e_p2_ns gap_p2_st_ns make_ns gap_st_p1_ns gap_p1e_p1_ns gap_p1_st_ns gap_st_p2_ns gap_tv_tx_ns gap_tx_tv_ns gap_bqv_bvs_ns gap_bvs_bqv_ns decide_ns
+foreach gap gap_tx_p2_ns gap_p2_st_ns make_ns gap_st_p1_ns gap_p1e_p1_ns gap_p1_st_ns gap_st_p2_ns gap_tv_tx_ns gap_tx_tv_ns gap_bqv_bvs_ns gap_bvs_bqv_ns decide_ns
   let gaps = gaps and ($gap gt 0.1)
 end
 let order_ok = gaps and (ov_d eq 0) and (ov_v eq 0) and (ov_b eq 0) and (ov_p eq 0) and (ov_st eq 0) and (idle_tx eq 0) and (stb_fall_margin_ns gt 0) and (rsti_idle gt vh) and (rsti_fall lt 1.1e-6) and (rsti_rise gt 4.5e-6) and (stb_count_a lt 3.6e-6)
-print gap_p2e_p2_ns gap_p2_st_ns make_ns gap_st_p1_ns gap_p1e_p1_ns gap_p1_st_ns gap_st_p2_ns
+print gap_tx_p2_ns gap_p2_st_ns make_ns gap_st_p1_ns gap_p1e_p1_ns gap_p1_st_ns gap_st_p2_ns
 print stb_delay_ns decide_ns gap_tv_tx_ns gap_tx_tv_ns tx_join_ns sample_ns stb_fall_margin_ns
 print gap_bqv_bvs_ns gap_bvs_bqv_ns clk_ua order_ok
 quit
