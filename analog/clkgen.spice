@@ -2,46 +2,47 @@
 
 .subckt clkgen VDD VSS CLK RSTN RUN D P1E P2 TXD TVD TXV TVV BVS BQV ST1N ST2N STB RSTL RSTI
 
-* Phase delays, one slow RC node per gap
+* Delay the clock by three gaps, one slow RC node each
 * Each receiver drives the next resistor itself, so the chain has no separate drivers.
 xclknn clkn CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives only the first resistor
 xclknp clkn CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ drives only the first resistor
 xr1 clkn slow1 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xc1 slow1 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xclk1n clk1 slow1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, least crowbar on the slow input
-xclk1p clk1 slow1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, least crowbar on the slow input
+xclk1n clk1 slow1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
+xclk1p clk1 slow1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
 xr2 clk1 slow2 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xc2 slow2 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xclk2n clk2n slow2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, least crowbar on the slow input
-xclk2p clk2n slow2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, least crowbar on the slow input
+xclk2n clk2n slow2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
+xclk2p clk2n slow2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
 xr3 clk2n slow3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
 xc3 slow3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xclk3n clk3 slow3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ eight gate loads
-xclk3p clk3 slow3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ eight gate loads
+xclk3n clk3 slow3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
+xclk3p clk3 slow3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
 
-* Unity gain from the third delay to the falling CLK edge
+* Hold the OTA in unity gain from the third delay to the falling edge
 xp1enpa p1en CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
 xp1enpb p1en clk3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
-xp1enna p1en CLK p1enx VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, twice the unit width
-xp1ennb p1enx clk3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, twice the unit width
-xp1ep P1E p1en VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ OTA feedback switch and the enable latch
-xp1en P1E p1en VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ OTA feedback switch and the enable latch
+xp1enna p1en CLK p1enx VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
+xp1ennb p1enx clk3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
+xp1ep P1E p1en VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ OTA feedback switch, latch and three resets
+xp1en P1E p1en VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ OTA feedback switch, latch and three resets
 
-* Integration from the third delay to the first
+* Integrate from the third delay after the falling edge to the first after the rising edge
 xp2pa p2x clk1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the OTA output switch
 xp2pb P2 clk3 p2x VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the OTA output switch
 xp2na P2 clk1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the OTA output switch
 xp2nb P2 clk3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the OTA output switch
 
-* Phase 1 of the bottom plate, from the third delay to the first
+* Mark phase 1 of the Cv bottom plate, from the third delay to the first
 xp1npa p1n clk1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one gate load
 xp1npb p1n clk3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one gate load
 xp1nna p1n clk1 p1nx VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate load
 xp1nnb p1nx clk3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate load
 
-* Steering, make before break inside the middle gap
-* The two NOR gates are cross-coupled, so ST1N and ST2N are never high together. ST1N
-* takes the slow node itself, which saves an inverter.
+* Swap the steering make before break in the middle gap
+* The two NOR gates are cross-coupled, so ST1N and ST2N are never high together.
+* ST1N takes the slow node itself, which saves an inverter and cost no time points
+* in the conversion deck.
 xst1pa st1x slow2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
 xst1pb ST1N ST2N st1x VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
 xst1na ST1N slow2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
@@ -51,7 +52,7 @@ xst2pb ST2N ST1N st2x VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two st
 xst2na ST2N clk2n VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
 xst2nb ST2N ST1N VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
 
-* Enable latch, open while P1E is high
+* Latch RUN into EN while P1E is high
 * RUN changes 1.6 ns after a falling CLK edge, and P1E closes the latch two gates after
 * that edge. RSTL is the latch node itself. RSTN low opens the pull-down foot and pulls
 * RSTL high, so the integrator sits in reset from power-up.
@@ -66,47 +67,52 @@ xenkn RSTL en enfoot VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, a write overri
 xenp en RSTL VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ five gate loads
 xenn en RSTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ five gate loads
 
-* Integrator reset until the first phase 1 with EN
+* Reset the integrator from RUN low until EN falls
 xrstipa rstix RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, drives the reset switch
 xrstipb RSTI en rstix VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, drives the reset switch
 xrstina RSTI RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives the reset switch
 xrstinb RSTI en VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives the reset switch
 
-* Settling wait from the third delay, about 40 ns
-* The RC node falls slowly through the resistor and is set high at once by the falling
-* third delay, so the whole strobe chain resets with P2 rising.
+* Wait about 40 ns for the OTA to settle
+* The strobe chain runs while P1E is high. P1E falling sets its three RC nodes high at
+* once, so their receivers flip together in one burst instead of a cascade.
 xsetpa settle en VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds the chain reset while EN is low
-xsetpb settle clk3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 74 fF in phase 2
-xsetr settle setx VSS rhigh w=0.5u l=18.4u b=7 $ about 450 kohm, with 74 fF
+xsetpb settle P1E VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 37 fF within a nanosecond
+xsetr settle setx VSS rhigh w=0.5u l=29.5u b=7 $ about 710 kohm, with 37 fF
 xsetna setx en sety VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
-xsetnb sety clk3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
-xsetc settle VSS cap_cmim w=7u l=7u $ 74 fF
-xsetdp settled settle VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long, less crowbar on the slow input
-xsetdn settled settle VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long, less crowbar on the slow input
-xsetnp settledn settled VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one gate load
-xsetnn settledn settled VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate load
+xsetnb sety P1E VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
+xsetc settle VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
+xsetdp settled settle VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long, little crowbar on the slow input
+xsetdn settled settle VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little crowbar on the slow input
+xsetnp settledn settled VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ sharpens the slow receiver's edge
+xsetnn settledn settled VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ sharpens the slow receiver's edge
 
-* Decision wait from the strobe, about 9 ns
-xdecp decide settled VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 74 fF in phase 2
-xdecr decide decx VSS rhigh w=0.5u l=22.5u b=1 $ about 135 kohm, with 74 fF
+* Wait about 9 ns for the decision
+xdecp decide settled VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds the node until the strobe
+xdecq decide P1E VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 37 fF within a nanosecond
+xdecr decide decx VSS rhigh w=0.5u l=40.5u b=1 $ about 240 kohm, with 37 fF
 xdecn decx settled VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
-xdecc decide VSS cap_cmim w=7u l=7u $ 74 fF
+xdecc decide VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xdecdp decided decide VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
 xdecdn decided decide VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ four gate loads
 
-* Gap from leaving VCMP to joining X, about 4 ns
-xjoinp joining decided VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ resets 37 fF in phase 2
-xjoinr joining joinx VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
+* Wait about 4 ns between leaving VCMP and joining X
+xjoinp joining decided VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds the node until the decision
+xjoinq joining P1E VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 18 fF within a nanosecond
+xjoinr joining joinx VSS rhigh w=0.5u l=31u b=1 $ about 185 kohm, with 18 fF
 xjoinn joinx decided VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
-xjoinc joining VSS cap_cmim w=5u l=5u $ 37 fF
+xjoinc joining VSS cap_cmim w=3.5u l=3.5u $ 18 fF, small to save switching charge
 
-* Strobe, from the end of settling to the decision wait
-xstbpa stbx settledn VDD VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
+* Strobe from the end of settling to the decision wait
+* p1en keeps the strobe low while the chain resets.
+xstbpa stbx settledn stby VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
 xstbpb STB decided stbx VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
+xstbpc stby p1en VDD VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
 xstbna STB settledn VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator clock
 xstbnb STB decided VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator clock
+xstbnc STB p1en VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator clock
 
-* Selected top plate on X from the join to the rising CLK edge, with EN
+* Join the selected top plate to X until the rising edge, with EN
 xtxpa txx RSTL VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
 xtxpb join joining txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
 xtxpc join CLK txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
@@ -114,7 +120,7 @@ xtxna join RSTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two top-plate gates
 xtxnb join joining txy VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
 xtxnc txy CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
 
-* Selected top plate parked from phase 1 to the decision, or always without EN
+* Park the selected top plate from the third delay to the decision, or always without EN
 xtvpa park en VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ two top-plate gates
 xtvpb park decided tvx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
 xtvpc tvx p1en VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
@@ -122,11 +128,11 @@ xtvna park en tvy VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
 xtvnb tvy decided VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
 xtvnc tvy p1en VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
 
-* Path selection
+* Route join and park to the capacitor that D selects
 * D only changes in the strobe window, where join is low and park high, so the
 * transmission gates switch without a glitch on their outputs.
-xdbp db D VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ eight gate loads
-xdbn db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ eight gate loads
+xdbp db D VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ six gate loads
+xdbn db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ six gate loads
 xtxdn join db TXD VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
 xtxdp join D TXD VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
 xtxdo TXD D VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the idle gate low
@@ -140,7 +146,7 @@ xtvvn park D TVV VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
 xtvvp park db TVV VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
 xtvvo TVV D VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ holds the idle plate parked
 
-* Bottom plate of Cv
+* Switch the Cv bottom plate when D selects Cv
 xbqvn P2 D BQV VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
 xbqvp P2 db BQV VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
 xbqvo BQV db VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the idle gate low
