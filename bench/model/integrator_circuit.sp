@@ -6,16 +6,16 @@
 * decisions, Cd and Cv twice each. The steering (st1n, st2n), phase (p1e, p2) and strobe
 * edges repeat every cycle, the selected pair (tx and tv, with bvs and bqv for Cv)
 * follows the decision of its cycle, and RUN releases rsti 1.6 ns after a falling edge.
-.param e_p1e_rise=13.33n e_p1e_fall=500.38n
-.param e_p2_rise=513.65n e_p2_fall=1004.60n
-.param e_st1n_fall=8.80n e_st1n_rise=509.25n
-.param e_st2n_rise=8.97n e_st2n_fall=509.08n
-.param e_stb_rise=54.66n e_stb_fall=67.80n
-.param e_tv_fall=63.89n e_tv_rise=1013.41n
-.param e_tx_rise=68.04n e_tx_fall=1000.55n
-.param e_bvs_fall=504.80n e_bvs_rise=1013.33n
-.param e_bqv_rise=513.79n e_bqv_fall=1004.71n
-.param e_rsti_fall=501.60n e_rstl_fall=13.55n
+.param e_p1e_rise=13.88n e_p1e_fall=500.39n
+.param e_p2_rise=513.71n e_p2_fall=1004.87n
+.param e_st1n_fall=9.20n e_st1n_rise=510.04n
+.param e_st2n_rise=9.83n e_st2n_fall=509.67n
+.param e_stb_rise=54.98n e_stb_fall=64.06n
+.param e_tv_fall=64.06n e_tv_rise=1013.94n
+.param e_tx_rise=67.96n e_tx_fall=1000.35n
+.param e_bvs_fall=505.04n e_bvs_rise=1013.79n
+.param e_bqv_rise=513.76n e_bqv_fall=1004.93n
+.param e_rsti_fall=501.59n e_rstl_fall=14.02n
 
 * Shunt every node with 1 Tohm. Without it the transient stopped at ff_hot, -40 C, on
 * inner nodes of the VCM cell's replica divider ("timestep too small" on xvcm.e7 at
@@ -54,8 +54,6 @@ xota vdd 0 iota vcm x out ota
 xint vdd 0 x y out vcm vcmp q1 q8 p1e p2 txd tvd txv tvv bvs bqv rsti sc_int
 xcmp vdd 0 y vcmp stb rstl d comparator
 
-* decision loads, four gate inputs of clkgen
-xld1 ld1 d vdd 0 sg13g2_inv_1
-xld2 ld2 d vdd 0 sg13g2_inv_1
-xld3 ld3 d vdd 0 sg13g2_inv_1
-xld4 ld4 d vdd 0 sg13g2_inv_1
+* decision load, the gate area of clkgen's D input
+xldn 0 d 0 0 sg13_lv_nmos w=1.95u l=0.13u
+xldp vdd d vdd vdd sg13_lv_pmos w=2.25u l=0.13u
