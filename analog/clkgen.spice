@@ -54,16 +54,19 @@ xst2nb ST2N ST1N VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two ste
 
 * Latch RUN into EN while P1E is high
 * RUN changes 1.6 ns after a falling CLK edge, and P1E closes the latch two gates after
-* that edge. RSTL is the latch node itself. RSTN low opens the pull-down foot and pulls
-* RSTL high, so the integrator sits in reset from power-up.
+* that edge. RSTL is the latch node itself. RSTN low turns off the write's pull-down foot and
+* pulls RSTL high against the keeper, so the integrator sits in reset from power-up.
+* The keeper's NMOS goes straight to VSS. On the foot, the charge deck's first operating
+* point failed at ss MOS with bcs passives, -40 C, a numerical stop that other small
+* changes moved as well.
 xenpa enx RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ stacked write, beats the keeper
 xenpb RSTL p1en enx VDD sg13_lv_pmos w=0.3u l=0.13u $ stacked write, beats the keeper
 xenna RSTL P1E eny VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked write, beats the keeper
 xennb eny RUN enfoot VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked write, beats the keeper
-xenfoot enfoot RSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ in series with every pull-down
+xenfoot enfoot RSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ in series with the write
 xenclr RSTL RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clears EN against the weak keeper
 xenkp RSTL en VDD VDD sg13_lv_pmos w=0.15u l=2u $ weak keeper, a write overrides it
-xenkn RSTL en enfoot VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, a write overrides it
+xenkn RSTL en VSS VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, a write or RSTN overrides it
 xenp en RSTL VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ five gate loads
 xenn en RSTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ five gate loads
 
