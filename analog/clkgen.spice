@@ -2,27 +2,36 @@
 
 .subckt clkgen VDD VSS CLK RSTN RUN D P1E P2 TXD TVD TXV TVV BVS BQV ST1N ST2N STB RSTL RSTI
 
+* Buffer the clock
+* ck drives the P1E and TX gates. Driven from CLK directly, those gates passed the CLK
+* pin's ramp on to Q1 half a nanosecond before they switched, where the charge bench
+* samples it.
+xclknn clkn CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first resistor and one inverter
+xclknp clkn CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ first resistor and one inverter
+xckn ck clkn VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ four gate loads
+xckp ck clkn VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
+
 * Delay the clock by three gaps, one slow RC node each
 * Each receiver drives the next resistor itself, so the chain has no separate drivers.
-xclknn clkn CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives only the first resistor
-xclknp clkn CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ drives only the first resistor
-xr1 clkn slow1 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
+* The first two gaps are shorter than the third, which moves the steering earlier in
+* both phases and gives Q1 more time to settle before each sample.
+xr1 clkn slow1 VSS rhigh w=0.5u l=16.6u b=1 $ about 100 kohm, a 4 ns gap with 37 fF
 xc1 slow1 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xclk1n clk1 slow1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
 xclk1p clk1 slow1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
-xr2 clk1 slow2 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
+xr2 clk1 slow2 VSS rhigh w=0.5u l=16.6u b=1 $ about 100 kohm, a 4 ns gap with 37 fF
 xc2 slow2 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xclk2n clk2n slow2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
 xclk2p clk2n slow2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
-xr3 clk2n slow3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
+xr3 clk2n slow3 VSS rhigh w=0.5u l=20u b=1 $ about 120 kohm, a 4.3 ns gap with 37 fF
 xc3 slow3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
 xclk3n clk3 slow3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
 xclk3p clk3 slow3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
 
 * Hold the OTA in unity gain from the third delay to the falling edge
-xp1enpa p1en CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
+xp1enpa p1en ck VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
 xp1enpb p1en clk3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
-xp1enna p1en CLK p1enx VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
+xp1enna p1en ck p1enx VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
 xp1ennb p1enx clk3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
 xp1ep P1E p1en VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ OTA feedback switch, latch and three resets
 xp1en P1E p1en VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ OTA feedback switch, latch and three resets
@@ -118,10 +127,10 @@ xstbnc STB p1en VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator cloc
 * Join the selected top plate to X until the rising edge, with EN
 xtxpa txx RSTL VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
 xtxpb join joining txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
-xtxpc join CLK txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
+xtxpc join ck txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
 xtxna join RSTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two top-plate gates
 xtxnb join joining txy VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
-xtxnc txy CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
+xtxnc txy ck VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
 
 * Park the selected top plate from the third delay to the decision, or always without EN
 xtvpa park en VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ two top-plate gates
