@@ -2,75 +2,169 @@
 
 .subckt clkgen VDD VSS CLK RSTN RUN D P1E P2 TXD TVD TXV TVV BVS BQV ST1N ST2N STB RSTL RSTI
 
-* Clock input buffer
-xbufclk ck0 CLK VDD VSS sg13g2_buf_2 $ x2 drive, fans out to five gates and the first delay stage
+* Buffer the clock
+* ck drives the P1E and TX gates. Driven from CLK directly, those gates passed the CLK
+* pin's ramp on to Q1 half a nanosecond before they switched, where the charge bench
+* samples it.
+xclknn clkn CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ first resistor and one inverter
+xclknp clkn CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ first resistor and one inverter
+xckn ck clkn VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ four gate loads
+xckp ck clkn VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
 
-* Phase delay stages, one slow RC node each
-xdrv1 ck0b ck0 VDD VSS sg13g2_inv_1 $ unit drive, R dominates the delay
-xrgap1 ck0b slow1 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
-xcgap1 slow1 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xrst1 ck1 slow1 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
+* Delay the clock by three gaps, one slow RC node each
+* Each receiver drives the next resistor itself, so the chain has no separate drivers.
+* The first two gaps are shorter than the third, which moves the steering earlier in
+* both phases and gives Q1 more time to settle before each sample.
+xr1 clkn slow1 VSS rhigh w=0.5u l=16.6u b=1 $ about 100 kohm, a 4 ns gap with 37 fF
+xc1 slow1 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
+xclk1n clk1 slow1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
+xclk1p clk1 slow1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
+xr2 clk1 slow2 VSS rhigh w=0.5u l=16.6u b=1 $ about 100 kohm, a 4 ns gap with 37 fF
+xc2 slow2 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
+xclk2n clk2n slow2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
+xclk2p clk2n slow2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
+xr3 clk2n slow3 VSS rhigh w=0.5u l=20u b=1 $ about 120 kohm, a 4.3 ns gap with 37 fF
+xc3 slow3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
+xclk3n clk3 slow3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small, little crowbar on the slow input
+xclk3p clk3 slow3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ small, little crowbar on the slow input
 
-xdrv2 ck1b ck1 VDD VSS sg13g2_inv_1 $ unit drive, R dominates the delay
-xrgap2 ck1b slow2 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
-xcgap2 slow2 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xrst2 ck2 slow2 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
+* Hold the OTA in unity gain from the third delay to the falling edge
+xp1enpa p1en ck VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
+xp1enpb p1en clk3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
+xp1enna p1en ck p1enx VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
+xp1ennb p1enx clk3 VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, so wider than the unit
+xp1ep P1E p1en VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ OTA feedback switch, latch and three resets
+xp1en P1E p1en VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ OTA feedback switch, latch and three resets
 
-xdrv3 ck2b ck2 VDD VSS sg13g2_inv_1 $ unit drive, also the inverted steering clock
-xrgap3 ck2b slow3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
-xcgap3 slow3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xrst3 ck3 slow3 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
+* Integrate from the third delay after the falling edge to the first after the rising edge
+xp2pa p2x clk1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the OTA output switch
+xp2pb P2 clk3 p2x VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the OTA output switch
+xp2na P2 clk1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the OTA output switch
+xp2nb P2 clk3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the OTA output switch
 
-* Phase outputs
-xp1e P1E ck0 ck3 VDD VSS sg13g2_and2_1 $ unit drive into the OTA feedback switch
-xp1n p1n ck1 ck3 VDD VSS sg13g2_nand2_1 $ internal, two loads
-xp2 P2 ck1 ck3 VDD VSS sg13g2_nor2_1 $ unit drive into the OTA output switch
-xp2e p2e ck0 ck3 VDD VSS sg13g2_nor2_1 $ internal, one load
+* Mark phase 1 of the Cv bottom plate, from the third delay to the first
+xp1npa p1n clk1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one gate load
+xp1npb p1n clk3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one gate load
+xp1nna p1n clk1 p1nx VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate load
+xp1nnb p1nx clk3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate load
 
-* Steering, make before break
-* The two gates are cross-coupled so that ST1N and ST2N are never high together.
-xst1 ST1N ck2 ST2N VDD VSS sg13g2_nor2_1 $ unit drive into two steering gates
-xst2 ST2N ck2b ST1N VDD VSS sg13g2_nor2_1 $ unit drive into two steering gates
+* Swap the steering make before break in the middle gap
+* The two NOR gates are cross-coupled, so ST1N and ST2N are never high together.
+* ST1N takes the slow node itself, which saves an inverter and cost no time points
+* in the conversion deck.
+xst1pa st1x slow2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
+xst1pb ST1N ST2N st1x VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
+xst1na ST1N slow2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
+xst1nb ST1N ST2N VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
+xst2pa st2x clk2n VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
+xst2pb ST2N ST1N st2x VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
+xst2na ST2N clk2n VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
+xst2nb ST2N ST1N VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
 
-* Enable, re-timed at the start of phase 1
-* The flip-flop is also cleared while RUN is low early in phase 1, far from any change of RUN.
-* RST_N clears it too, so the integrator sits in reset from power-up, before the first clock.
-xenrst enrstb RUN ck3 s2b VDD VSS sg13g2_nand3b_1 $ unit, static most of the time
-xenclr enclrb enrstb RSTN VDD VSS sg13g2_and2_1 $ unit, static most of the time
-xen en ck3 RUN enclrb VDD VSS sg13g2_dfrbpq_1 $ smallest kit flip-flop with reset
-xrsti RSTI RUN en VDD VSS sg13g2_nor2_1 $ unit drive into the integrator reset switch
-xrstl RSTL en VDD VSS sg13g2_inv_1 $ unit drive into the SR latch reset
+* Latch RUN into EN while P1E is high
+* RUN changes 1.6 ns after a falling CLK edge, and P1E closes the latch two gates after
+* that edge. RSTL is the latch node itself. RSTN low turns off the write's pull-down foot and
+* pulls RSTL high against the keeper, so the integrator sits in reset from power-up.
+* The keeper's NMOS goes straight to VSS. On the foot, the charge deck's first operating
+* point failed at ss MOS with bcs passives, -40 C, a numerical stop that other small
+* changes moved as well.
+xenpa enx RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ stacked write, beats the keeper
+xenpb RSTL p1en enx VDD sg13_lv_pmos w=0.3u l=0.13u $ stacked write, beats the keeper
+xenna RSTL P1E eny VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked write, beats the keeper
+xennb eny RUN enfoot VSS sg13_lv_nmos w=0.3u l=0.13u $ stacked write, beats the keeper
+xenfoot enfoot RSTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ in series with the write
+xenclr RSTL RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clears EN against the weak keeper
+xenkp RSTL en VDD VDD sg13_lv_pmos w=0.15u l=2u $ weak keeper, a write overrides it
+xenkn RSTL en VSS VSS sg13_lv_nmos w=0.15u l=2u $ weak keeper, a write or RSTN overrides it
+xenp en RSTL VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ five gate loads
+xenn en RSTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ five gate loads
 
-* Strobe and sampling stages
-xdrvs1 s0b ck3 VDD VSS sg13g2_inv_1 $ unit drive, R dominates the delay
-xrstb s0b slows1 VSS rhigh w=0.5u l=16.6u b=7 $ about 400 kohm, 40 ns for the OTA to settle
-xcstb slows1 VSS cap_cmim w=7u l=7u $ 74 fF with the resistor above
-xrsts1 s1 slows1 slows1 slows1 slows1 VDD VSS sg13g2_nor4_1 $ four-high PMOS stack cuts the crowbar current of the slow edge
+* Reset the integrator from RUN low until EN falls
+xrstipa rstix RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, drives the reset switch
+xrstipb RSTI en rstix VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, drives the reset switch
+xrstina RSTI RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives the reset switch
+xrstinb RSTI en VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives the reset switch
 
-xdrvs2 s1b s1 VDD VSS sg13g2_inv_1 $ unit drive, also the inverted strobe start
-xrdec s1b slows2 VSS rhigh w=0.5u l=15u b=1 $ about 90 kohm, 9 ns for the comparator to decide
-xcdec slows2 VSS cap_cmim w=7u l=7u $ 74 fF with the resistor above
-xrsts2 s2 slows2 slows2 slows2 slows2 VDD VSS sg13g2_nor4_1 $ four-high PMOS stack cuts the crowbar current of the slow edge
+* Wait about 40 ns for the OTA to settle
+* The strobe chain runs while P1E is high. P1E falling sets its three RC nodes high at
+* once, so their receivers flip together in one burst instead of a cascade.
+xsetpa settle en VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds the chain reset while EN is low
+xsetpb settle P1E VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 37 fF within a nanosecond
+xsetr settle setx VSS rhigh w=0.5u l=29.5u b=7 $ about 710 kohm, with 37 fF
+xsetna setx en sety VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
+xsetnb sety P1E VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
+xsetc settle VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
+xsetdp settled settle VDD VDD sg13_lv_pmos w=0.3u l=0.5u $ long, little crowbar on the slow input
+xsetdn settled settle VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little crowbar on the slow input
+xsetnp settledn settled VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ sharpens the slow receiver's edge
+xsetnn settledn settled VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ sharpens the slow receiver's edge
 
-xdrvs3 s2b s2 VDD VSS sg13g2_inv_1 $ unit drive, also the end of the park window
-xrjoin s2b slows3 VSS rhigh w=0.5u l=18.3u b=1 $ about 110 kohm, 4 ns gap with 37 fF
-xcjoin slows3 VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
-xrsts3 s3 slows3 VDD VSS sg13g2_inv_1 $ unit input, least load on the slow node
+* Wait about 9 ns for the decision
+xdecp decide settled VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds the node until the strobe
+xdecq decide P1E VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 37 fF within a nanosecond
+xdecr decide decx VSS rhigh w=0.5u l=40.5u b=1 $ about 240 kohm, with 37 fF
+xdecn decx settled VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
+xdecc decide VSS cap_cmim w=5u l=5u $ 37 fF, small to save switching charge
+xdecdp decided decide VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ four gate loads
+xdecdn decided decide VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ four gate loads
 
-* Strobe, from the end of settling to the join
-xstb STB RSTL s1b s3 VDD VSS sg13g2_nor3_1 $ unit drive into the comparator clock
+* Wait about 4 ns between leaving VCMP and joining X
+xjoinp joining decided VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ holds the node until the decision
+xjoinq joining P1E VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ resets 18 fF within a nanosecond
+xjoinr joining joinx VSS rhigh w=0.5u l=31u b=1 $ about 185 kohm, with 18 fF
+xjoinn joinx decided VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ the resistor sets the current
+xjoinc joining VSS cap_cmim w=3.5u l=3.5u $ 18 fF, small to save switching charge
 
-* Top plate switches
-xdb db D VDD VSS sg13g2_inv_1 $ unit, four loads
-xjoin join s3 p2e VDD VSS sg13g2_or2_1 $ internal, two loads
-xaway away ck3 s2b VDD VSS sg13g2_nand2_1 $ internal, two loads
-xtxd TXD en db join VDD VSS sg13g2_and3_1 $ unit drive into one switch gate
-xtxv TXV en D join VDD VSS sg13g2_and3_1 $ unit drive into one switch gate
-xtvd TVD en db away VDD VSS sg13g2_nand3_1 $ unit drive into one switch gate
-xtvv TVV en D away VDD VSS sg13g2_nand3_1 $ unit drive into one switch gate
+* Strobe from the end of settling to the decision wait
+* p1en keeps the strobe low while the chain resets.
+xstbpa stbx settledn stby VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
+xstbpb STB decided stbx VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
+xstbpc stby p1en VDD VDD sg13_lv_pmos w=1u l=0.13u $ stacked, drives the comparator clock
+xstbna STB settledn VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator clock
+xstbnb STB decided VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator clock
+xstbnc STB p1en VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ drives the comparator clock
 
-* Bottom plate of Cv
-xbqv BQV P2 D VDD VSS sg13g2_and2_1 $ unit drive into one switch gate
-xbvs BVS p1n D VDD VSS sg13g2_nand2_1 $ unit drive into one switch gate
+* Join the selected top plate to X until the rising edge, with EN
+xtxpa txx RSTL VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
+xtxpb join joining txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
+xtxpc join ck txx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
+xtxna join RSTL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ two top-plate gates
+xtxnb join joining txy VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
+xtxnc txy ck VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
+
+* Park the selected top plate from the third delay to the decision, or always without EN
+xtvpa park en VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ two top-plate gates
+xtvpb park decided tvx VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
+xtvpc tvx p1en VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ stacked, two top-plate gates
+xtvna park en tvy VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
+xtvnb tvy decided VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
+xtvnc tvy p1en VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ stacked, two top-plate gates
+
+* Route join and park to the capacitor that D selects
+* D only changes in the strobe window, where join is low and park high, so the
+* transmission gates switch without a glitch on their outputs.
+xdbp db D VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ six gate loads
+xdbn db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ six gate loads
+xtxdn join db TXD VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xtxdp join D TXD VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xtxdo TXD D VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the idle gate low
+xtxvn join D TXV VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xtxvp join db TXV VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xtxvo TXV db VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the idle gate low
+xtvdn park db TVD VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xtvdp park D TVD VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xtvdo TVD db VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ holds the idle plate parked
+xtvvn park D TVV VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xtvvp park db TVV VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xtvvo TVV D VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ holds the idle plate parked
+
+* Switch the Cv bottom plate when D selects Cv
+xbqvn P2 D BQV VSS sg13_lv_nmos w=0.3u l=0.13u $ one switch gate
+xbqvp P2 db BQV VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xbqvo BQV db VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds the idle gate low
+xbvspa BVS D VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xbvspb BVS p1n VDD VDD sg13_lv_pmos w=0.45u l=0.13u $ one switch gate
+xbvsna BVS D bvsx VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, one switch gate
+xbvsnb bvsx p1n VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ stacked, one switch gate
 
 .ends clkgen
