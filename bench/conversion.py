@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,7 @@ POWER_SHARE = ROOT / "flow" / "controller_power.txt"
 CYCLES = 128
 DEFAULT_CODE = 32
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-FIGURES = ("count", "cv_cycles", "cd_cycles", "count_mismatch", "reading_c", "abs_error_c", "power_uw")
+FIGURES = ("count", "cv_cycles", "cd_cycles", "count_mismatch", "reading_c", "abs_error_c", "power_uw", "y_end_mv")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|could not find a valid modelname", re.I)
@@ -106,12 +105,6 @@ def work_of(text, source):
     return found
 
 
-def children_cpu():
-    """CPU seconds of every child process that has ended so far, user and system."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def controller_power(path=POWER_SHARE):
     """The controller's share from the flow's power report (flow/controller_power.txt)."""
     path = Path(path)
@@ -138,17 +131,17 @@ def main(argv=None):
         share = controller_power()
 
         # transistors, as the plain deck did
-        cpu = [children_cpu()]
+        cpu = [model_blocks.children_cpu()]
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], arguments.deck)
         transistors = simulate(folder, deck)
-        cpu.append(children_cpu())
+        cpu.append(model_blocks.children_cpu())
 
         # block runs at this corner and temperature, then the model from the same start
         params = model_blocks.run_blocks(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                          corner, float(os.environ["SIGNOFF_VDD"]), DEFAULT_CODE, [temperature], codes=False)
-        cpu.append(children_cpu())
+        cpu.append(model_blocks.children_cpu())
         model = model_run.convert(folder / "model", params, corner, [(temperature, DEFAULT_CODE, CYCLES)], heat=False)[0]
-        cpu.append(children_cpu())
+        cpu.append(model_blocks.children_cpu())
     except (BenchError, model_run.ModelError, model_blocks.BlockError, ValueError, OSError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
@@ -156,8 +149,9 @@ def main(argv=None):
     count = int(round(transistors["count"]))
     print(f"conversion: transistors count {count}, model count {model['count']} "
           f"(model fraction {model['fraction']:.6f}, {CYCLES} cycles at code {DEFAULT_CODE}, self-heating left out in both)")
-    for name in FIGURES[:-1]:
-        print(f"{name} = {transistors[name]:.9g}")
+    for name in FIGURES:
+        if name != "power_uw":
+            print(f"{name} = {transistors[name]:.9g}")
     print(f"power_analog_uw = {transistors['power_uw']:.6g}")
     print(f"controller_power_uw = {share:.6g}")
     print(f"power_uw = {transistors['power_uw'] + share:.6g}")

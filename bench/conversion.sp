@@ -35,10 +35,14 @@ Cbs bs 0 5f
 * die temperature as a node
 Btemp tsense 0 v=temper
 
-.save v(done) v(tsense) i(vdd) v(xdut.txv) v(xdut.txd) v(xdut.p2)
+.save v(done) v(tsense) i(vdd) v(xdut.txv) v(xdut.txd) v(xdut.p2) v(xdut.y) v(xdut.vcm)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
 
 .control
+* The transient alone at reltol 1e-3, a third fewer iterations than the 1e-4 of every other
+* run; the counts and the end state of the integrator hold (verification document)
+option reltol=1e-3
+
 * Run in 10 us pieces, so a long run shows how far it has got
 let mark = 10e-6
 stop when time > $&mark
@@ -110,6 +114,12 @@ while k <= cycles
   let k = k + 1
 end
 
+* integrator state at the end of the last phase 2, against VCM
+let t_end = fall_last + 495n
+let y_end = 0
+meas tran y_end find v(xdut.y)-v(xdut.vcm) at=$&t_end
+let y_end_mv = y_end*1e3
+
 * reading against the die temperature
 let mu = (count - 0.5)/(cycles - 1)
 let reading = tr_a*mu + tr_b + tr_c*mu*mu
@@ -135,5 +145,6 @@ echo "count_mismatch = $&count_mismatch"
 echo "reading_c = $&reading"
 echo "abs_error_c = $&error"
 echo "power_uw = $&power"
+echo "y_end_mv = $&y_end_mv"
 .endc
 .end

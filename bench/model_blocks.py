@@ -6,6 +6,7 @@ import itertools
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -149,6 +150,12 @@ def run_deck(deck):
         line = text[text.rfind("\n", 0, failure.start()) + 1:].splitlines()[0].strip()
         raise BlockError(f"ngspice: {line} (see {log})")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def children_cpu():
+    """CPU seconds, user and system, of every child process that has ended so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def parse_named(text, names, source):

@@ -2,7 +2,6 @@
 """Error after a one-point trim at 30 C, from the model with the block runs of one corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -47,12 +46,6 @@ def table_deviation(params, constants):
     return max(abs(a - b) for a, b in zip(fresh, committed))
 
 
-def child_seconds():
-    """CPU seconds of the finished child processes so far."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def trimmed_error(folder, header, netlist, corner, vdd):
     """Block runs, trim at 30 C and the model's conversions over the range, in folder."""
     folder = Path(folder)
@@ -66,10 +59,10 @@ def trimmed_error(folder, header, netlist, corner, vdd):
     default = model_blocks.read_params(default_path)
 
     # one reading at 30 C and the code that the trim table gives for it
-    start = child_seconds()
+    start = model_blocks.children_cpu()
     first = model_run.convert(folder / "model", default_path, corner, [(trim.TRIM_TEMP, trim.DEFAULT_CODE, CYCLES)],
                               heat=True, label="trim")[0]
-    model_cpu = child_seconds() - start
+    model_cpu = model_blocks.children_cpu() - start
     measured = reading_of(first, constants) - trim.TRIM_TEMP
     code, beyond = trim.choose(table, measured)
     print(f"model_error: reading at 30 C {measured:+.3f} C off at code {trim.DEFAULT_CODE}, trim code {code}"
@@ -82,10 +75,10 @@ def trimmed_error(folder, header, netlist, corner, vdd):
         params_path = trimmed_params(default, table_at_code, code, folder / "params_trimmed.txt")
 
     # convert over the range at that code
-    start = child_seconds()
+    start = model_blocks.children_cpu()
     results = model_run.convert(folder / "model", params_path, corner, [(t, code, CYCLES) for t in TEMPERATURES],
                                 heat=True, label="sweep")
-    model_cpu += child_seconds() - start
+    model_cpu += model_blocks.children_cpu() - start
     print(f"model_error: {len(TEMPERATURES) + 1} model conversions of {CYCLES} cycles took {model_cpu:.1f} s of CPU",
           flush=True)
     deviation = table_deviation(default, constants)
@@ -125,6 +118,7 @@ def main():
     print(f"untrimmed_error_30_c = {outcome['measured']:.6g}")
     print(f"trim_table_dev_c = {outcome['deviation']:.6g}")
     print(f"error_c = {outcome['error_c']:.6g}")
+    print(f"cpu_s = {model_blocks.children_cpu():.1f}")
     return 0
 
 
