@@ -668,13 +668,17 @@ and Y moves by at most 5.9 uV across one comparison. The latch resolves 1 mV in 
 Clock generator
 ~~~~~~~~~~~~~~~
 
-``clkgen`` builds the phases from CLK with kit cells. Each non-overlap gap is one RC
-stage (about 110 kohm of rhigh and 37 fF of cap_cmim, 4 ns), and the strobe waits
-40 ns for the OTA to settle in phase 1, then allows 9 ns for the decision. Two
-cross-coupled NOR2 cells drive the steering make-before-break, inside the gaps, so
-the steering starts at least 4.3 ns after the isolating top-plate switch is off. A
-flip-flop re-times RUN at the start of phase 1, and RST_N clears it, so the integrator
-sits in reset from power-up until the first conversion.
+``clkgen`` builds the phases from CLK with 101 sg13_lv devices of its own, drawn as
+gates at transistor level. Each non-overlap gap is one RC stage of rhigh and
+cap_cmim (about 100 kohm and 37 fF, 4 ns), and each stage's receiver drives the next
+resistor itself. In phase 1 the strobe chain waits about 40 ns for the OTA to settle
+in unity gain, allows about 9 ns for the decision, and opens a 4 ns gap between the
+selected plate leaving VCMP and joining X. When P1E falls, the three nodes of that
+chain are set high at once, so the chain resets in one burst rather than a
+cascade. Two cross-coupled NOR gates drive the steering make-before-break inside
+the middle gap. A latch that is open while P1E is high takes RUN into EN, and RST_N
+clears it, so the integrator sits in reset from power-up until the first
+conversion. The generator draws about 0.7 uA at tt.
 
 Controller
 ~~~~~~~~~~
@@ -706,8 +710,9 @@ allows 20 um). The core measures 7155 um2 and carries 258.6 fF of extracted wiri
 capacitance, 138 fF of it on VBANK and 54 fF on Q8.
 
 signoff writes each extracted npn13G2 back with ``nx`` alone, so the project
-simulates its own copy of that extraction with ``selft=0`` restored on each of the 25
-bipolars (``tools/extracted_selft.py``). Wire resistance is not extracted.
+simulates its own copy of that extraction with ``selft=0`` restored on each of the 9
+working bipolars and without the 32 tied-off dummies, which carry nothing
+(``tools/extracted_selft.py``). Wire resistance is not extracted.
 
 
 Known limits

@@ -461,3 +461,16 @@ Trim bench spent its time in gmin stepping
    up to 50 uV short). At tt the ranges read the same to six digits (10.4208 and
    9.02412 C) and no step moved by more than 4.2e-5 C: 11 s against 31 s (``signoff
    sim signoff/seatherm.toml trim --corner tt --samples 0``, old and new deck).
+
+Operating point lost at ss_cold once the dummies were gone
+   With the lean clock generator and the extracted core without its tied-off
+   dummies, the conversion deck's first operating point failed at ss_cold, -40 C:
+   dynamic and true gmin stepping and source stepping all gave up, and the
+   transient op stopped with "timestep too small". The same deck with the 32
+   dummies back found its operating point by dynamic gmin stepping, and the
+   helper's charge runs failed the same way at ss MOS with bcs passives, -40 C,
+   moving from one crossing to another with small changes in clkgen. The dummies
+   had only helped the solver, so the conversion and charge decks now shunt every
+   node with 1 Tohm (``.option rshunt=1e12``), as the model's integrator decks
+   already did, and the operating point is found by dynamic gmin stepping. At 1 pA
+   a node this moves Q1 and Y by far less than 1 uV.

@@ -313,13 +313,13 @@ The parameters come from block runs at one corner (``bench/model_blocks.py``, de
    * - ``fe_sweep.sp``
      - VBE and dVBE every 5 C from -40 to 125 C at a trim code, with the extracted core's ``selft=0`` and again with self-heating on the working units
    * - ``fe_codes.sp``
-     - VBE and dVBE at all 64 codes at 30 C
+     - VBE and dVBE at all 64 codes at 30 C, from one DC sweep in eighths of a code with the changing bits ramped between codes
    * - ``charge.sp``
      - the step of Y in each of 11 cycles of front end, vcm, OTA, integrator and comparator, with the switch controls from bench sources through kit buffers at clkgen's edge times (no clkgen, no controller), at -40, 0, 45, 65, 85, 105 and 125 C; a line through four or more steps of each capacitor
    * - ``ota_gain.sp``
      - the OTA's DC gain at Y = VCM - 0.2 V, VCM and VCM + 0.2 V at the same temperatures
    * - ``threshold.sp``
-     - the level of Y - VCM at which the comparator flips inside the integrator, after a Cd and after a Cv cycle, to 0.25 mV
+     - the level of Y - VCM at which the comparator flips inside the integrator, after a Cd and after a Cv cycle, to 0.25 mV: one run a level on a grid of 512 probe steps, starting from the cell that holds the threshold at that corner and temperature (``THRESHOLD_START``), so two runs a capacitor while the cell still holds it, and a wider search when it does not
 
 
 The file format is checked strictly: a missing, garbled or other-corner file stops
@@ -358,8 +358,8 @@ the cycle and ones counters only on a carry, so the routed controller draws 1.06
 at a conversion's activity. ``make ctrl-test`` runs it in lockstep with a copy of the
 ungated controller (``tests/ctrl/seatherm_ctrl_ungated.sv``) in Icarus and Verilator
 for 300000 cycles of random inputs. The committed copy,
-``flow/controller_power.txt``, is held to it by a ``[[rebuilt]]`` entry (`make
-flow-power`` renews it), and ``bench/conversion.py`` adds it to ``power_uw`. The flow's
+``flow/controller_power.txt``, is held to it by a ``[[rebuilt]]`` entry (``make
+flow-power`` renews it), and ``bench/conversion.py`` adds it to ``power_uw``. The flow's
 violation count leaves out the kit's global density and coverage rules, which a lone
 block of 152 um cannot meet and which chip-level fill serves; ``flow/flow.py`` prints
 the rules that it leaves out on each run.
