@@ -122,7 +122,8 @@ end
 * integrator state at the end of the last phase 2, against VCM
 let t_end = fall_last + 495n
 let y_end = 0
-meas tran y_end find v(xdut.y)-v(xdut.vcm) at=$&t_end
+let y_vcm = v(xdut.y) - v(xdut.vcm)
+meas tran y_end find y_vcm at=$&t_end
 let y_end_mv = y_end*1e3
 
 * reading against the die temperature
