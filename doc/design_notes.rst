@@ -474,3 +474,30 @@ Operating point lost at ss_cold once the dummies were gone
    node with 1 Tohm (``.option rshunt=1e12``), as the model's integrator decks
    already did, and the operating point is found by dynamic gmin stepping. At 1 pA
    a node this moves Q1 and Y by far less than 1 uV.
+
+Clock generator that cost half of every iteration
+   The first clock generator held 174 of the 342 MOS devices of the conversion,
+   built from kit cells, and made most of a cycle's transitions: a buffered clock,
+   three delay stages each with a driver and a receiver, a 26-device flip-flop for
+   EN that toggled on every clock, a strobe chain of three more stages that also
+   rippled back at every falling edge, and AND and OR cells that carried an inverter
+   each. The lean generator draws the same edges in the same order from 101
+   sg13_lv devices of its own: each delay receiver drives the next resistor itself,
+   EN is a latch that is open while P1E is high, the strobe chain runs only while
+   P1E is high and its three nodes are set high together when P1E falls, so the
+   chain resets in one burst, and the path selection is a set of transmission gates
+   that D switches inside the strobe window, where join is low and park is high.
+   On 12 us of the conversion deck at ss_cold, -40 C (time points and iterations
+   from ngspice's rusage), the netlist without the core's dummies took 56199
+   iterations and 15583 time points with the old generator, and 40099 and 10968
+   with the new one, with 260 devices evaluated an iteration against 335.
+
+   Driven from CLK directly, the P1E and TX gates passed the CLK pin's ramp on to
+   Q1 half a nanosecond before they switched, where the charge bench samples it,
+   so the clock is buffered once for them. The first two gaps are shorter than the
+   third, which moves the steering earlier in both phases and gives Q1 more time
+   to settle before each sample: cd_charge_error at ss MOS with bcs passives,
+   125 C reads 0.0214 % again, as with the old generator. The enable latch's keeper
+   first had its NMOS on the write path's foot, and the charge deck's first
+   operating point then failed at ss MOS with bcs passives, -40 C; its NMOS now
+   goes straight to VSS.
