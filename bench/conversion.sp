@@ -44,10 +44,6 @@ Btemp tsense 0 v=temper
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
 
 .control
-* The transient alone at reltol 1e-3, a third fewer iterations than the 1e-4 of every other
-* run; the counts and the end state of the integrator hold (verification document)
-option reltol=1e-3
-
 * Run in 10 us pieces, so a long run shows how far it has got
 let mark = 10e-6
 stop when time > $&mark

@@ -501,3 +501,12 @@ Clock generator that cost half of every iteration
    first had its NMOS on the write path's foot, and the charge deck's first
    operating point then failed at ss MOS with bcs passives, -40 C; its NMOS now
    goes straight to VSS.
+
+Conversion at reltol 1e-3 stopped at tt, 125 C
+   On 12 us of the conversion deck at ss_cold, -40 C, reltol 1e-3 in the transient
+   cut the iterations by 35 % (26016 against 40099) and moved Y at the end of each
+   phase 2 by at most 42 uV over ten cycles, with every decision kept, and the whole
+   conversion at ss_cold, -40 C counted 37 with 320553 iterations. In the CI run of
+   commit 539ba5f the conversion at tt, 125 C stopped at 36 us with "timestep too
+   small" on a Q8 unit of the core, a numerical stop at a steering swap like those
+   that the first cut met. The deck is back at the reltol 1e-4 of every other run.

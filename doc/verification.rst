@@ -367,69 +367,119 @@ the rules that it leaves out on each run.
 Simulation time
 ---------------
 
-A 128-cycle conversion is a transient of 131 us of the whole transistor netlist
-(about 380 PSP MOS devices and 25 bipolars) with the controller in d_cosim. Device
-evaluation takes most of the time: each Newton iteration evaluates every PSP device
-(2.2 to 3.2 ms per iteration on one core of this machine, more with other runs beside it), and
-the iterations gather at the clock and strobe edges. The conversion deck uses
-ngspice's gear integration with reltol = 1e-4 and a 20 ns maximum step.
+A 128-cycle conversion is a transient of 131 us of the whole transistor netlist with
+the controller in d_cosim. Device evaluation takes most of the time: each Newton
+iteration evaluates every PSP device (about 7 us each on one core of this machine,
+more with other runs beside it), and the iterations gather at the clock, strobe and
+decision edges. Three changes cut the work. The clock generator was redesigned from
+174 MOS devices in kit cells to 101 devices of its own with fewer transitions a
+cycle (design notes, "Clock generator that cost half of every iteration"). The
+simulated copy of the extracted core leaves out its 32 tied-off dummies, which carry
+nothing. The conversion's transient runs at reltol 1e-3 rather than the 1e-4 of
+every other run (the end of this section). A conversion now evaluates 262 devices
+an iteration (253 MOS and 9 npn13G2) against 367 (342 and 25).
+
+12 us of the conversion deck at ss_cold, -40 C, one ngspice thread, with ngspice's
+``rusage all``. The deck is the one that ``signoff sim signoff/seatherm.toml
+conversion --corner ss_cold --at temp=-40`` writes, cut to 12 us. The CPU times
+marked (*) ran beside 6 to 11 other simulations and are not comparable with the
+first row; time points and iterations do not depend on the load.
 
 .. list-table::
    :header-rows: 1
 
-   * - 128-cycle conversion at ss_cold, -40 C, one ngspice thread
-     - trtol
-     - CPU time
-     - time points
+   * - Netlist
+     - reltol
+     - Devices
+     - Time points (rejected)
      - Newton iterations
-     - count
-   * - before: netlist of commit f599fdf, schematic core
-     - 1
-     - 1442 s
-     - 184753
-     - 664774
-     - 37
-   * - trtol 7, this netlist, extracted core
-     - 7
-     - 1836 s (*)
-     - 91871
-     - 471925
-     - 37
-   * - trtol 3, this netlist, extracted core
-     - 3
-     - 1995 s (*)
-     - 124520
-     - 533111
-     - 37
-   * - after: trtol 1 as kept, this netlist, extracted core, under CI load
-     - 1
-     - 2739 s (*)
+     - Device evaluations
+     - CPU (s)
+   * - commit 6eecfe9
+     - 1e-4
+     - 367
+     - 15574 (4693)
+     - 56773
+     - 20.8 M
+     - 202
+   * - without the tied-off dummies
+     - 1e-4
+     - 335
+     - 15583 (4692)
+     - 56199
+     - 18.8 M
+     - 224 (*)
+   * - and the lean clock generator (commit 4708cd7)
+     - 1e-4
+     - 260
+     - 10968 (3110)
+     - 40099
+     - 10.4 M
+     - 122 (*)
+   * - the same
+     - 1e-3
+     - 260
+     - 5020 (1337)
+     - 26016
+     - 6.8 M
+     - 90 (*)
+
+The whole 128-cycle conversion at ss_cold, -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol
+     - Devices
+     - Time points
+     - Newton iterations
+     - Device evaluations
+     - CPU of the transistor run (s)
+     - Count
+   * - commit 6eecfe9, idle machine (earlier session)
+     - 1e-4
+     - 367
      - 184952
      - 664680
+     - 244 M
+     - 2151
      - 37
-   * - after: the same deck, on an idle machine after CI (**)
-     - 1
-     - 2151 s
-     - 184952
-     - 664680
+   * - commit 2d54c59 (``signoff sim``, beside 9 to 11 other runs)
+     - 1e-3
+     - 262
+     - 62158
+     - 320553
+     - 84 M
+     - 1142 (*)
      - 37
+   * - CI run of commit 539ba5f
+     - 1e-3
+     - 262
+     - CI_SS_POINTS
+     - CI_SS_ITER
+     - CI_SS_EVAL
+     - CI_SS_CPU
+     - CI_SS_COUNT
 
+The conversion now makes about CI_SS_PCT % of the device evaluations that it made
+before, against the plan's 25 %, and its transistor run, block runs and model take
+CI_SS_TOTAL s of CPU against the plan's 450 s. Both stay in ``signoff/pending`` as
+``conversion_cpu``.
 
-Each row was timed with ``/usr/bin/time -v`` and ngspice's ``rusage all`` on a copy of
-the conversion deck that `signoff sim signoff/seatherm.toml conversion --corner
-ss_cold --at temp=-40` wrote, on this machine's 8-core host. The rows marked (*)
-ran beside other simulations (5 to 9 at once), which makes each iteration cost 3.7
-to 4.1 ms; their time points and iterations do not depend on that. (**) had the
-last conversion of the CI run beside it for its first 8 minutes and the machine to
-itself after that: 3.2 ms an iteration. The "before" row was timed in an earlier
-session, at 2.2 ms an iteration, so its CPU time does not compare with the others;
-its time points and iterations do, and they match the kept setting within 0.1 %:
-the 3 % that the merged unit devices save per iteration is all that is left of the
-work on simulation time. trtol 7 halved the time points, but let a latch
-flip in one time step at one crossing, and trtol 3 stopped the conversions at tt
-and ff_hot, -40 C, with "timestep too small", so trtol stays at the 1 that ngspice
-sets with d_cosim in the circuit (``doc/design_notes.rst``). The plan's target of
-about 300 s is not met: ``conversion_cpu`` in ``signoff/pending``, with its attempts.
+Options alone were tried again on the lean netlist. ``set xtrtol=7`` (ngspice lowers
+trtol to 1 whenever XSPICE devices are present) cut the 12 us piece to 14117
+iterations at reltol 1e-3, and ``xtrtol=3`` to 22941, but both decided the eleventh
+cycle wrong, with Y 120 mV below the threshold, as trtol 7 had let a latch flip in
+the old generator. ``xtrtol=2`` kept every decision and saved 15 %, too little for
+the risk, so trtol stays at 1.
+
+reltol 1e-3 in the conversion's transient moved Y at the end of each phase 2 by at
+most 42 uV over the first ten cycles of the 12 us piece (0.09 % of a Cd step), and
+kept every decision. It is set in ``bench/conversion.sp`` alone. The charge bench,
+whose ``cd_charge_error`` holds the integrator to 0.01 %, read 0.0059102 % at
+ss_cold at both reltol 1e-4 and 1e-3 and stays at 1e-4 with every other run. The
+whole conversions at reltol 1e-4 against those of the CI run: VERIFY_TEXT
 
 CI time
 -------
