@@ -25,6 +25,12 @@ Rt0 low t0 1k
 * Start the op from a reset decision latch; without it the op fails at ss_cold, -40 C
 .nodeset v(xdut.d)=0
 
+* Shunt every node with 1 Tohm. Without it the first operating point failed at ss_cold
+* and at ss MOS with bcs passives, -40 C (timestep too small on an npn13G2 of the core,
+* after gmin and source stepping), and small changes in clkgen moved the failure from
+* one of them to the other. At 1 pA a node it moves Q1 by far less than 1 uV.
+.option rshunt=1e12
+
 Xdut vdd 0 clk rst_n start osr1 osr0 t5 t4 t3 t2 t1 t0 done bs
 + c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 seatherm
 
