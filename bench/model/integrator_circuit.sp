@@ -6,16 +6,16 @@
 * decisions, Cd and Cv twice each. The steering (st1n, st2n), phase (p1e, p2) and strobe
 * edges repeat every cycle, the selected pair (tx and tv, with bvs and bqv for Cv)
 * follows the decision of its cycle, and RUN releases rsti 1.6 ns after a falling edge.
-.param e_p1e_rise=13.88n e_p1e_fall=500.39n
-.param e_p2_rise=513.71n e_p2_fall=1004.87n
-.param e_st1n_fall=9.20n e_st1n_rise=510.04n
-.param e_st2n_rise=9.83n e_st2n_fall=509.67n
-.param e_stb_rise=54.98n e_stb_fall=64.06n
-.param e_tv_fall=64.06n e_tv_rise=1013.94n
-.param e_tx_rise=67.96n e_tx_fall=1000.35n
-.param e_bvs_fall=505.04n e_bvs_rise=1013.79n
-.param e_bqv_rise=513.76n e_bqv_fall=1004.93n
-.param e_rsti_fall=501.59n e_rstl_fall=14.02n
+.param e_p1e_rise=13.43n e_p1e_fall=500.48n
+.param e_p2_rise=513.28n e_p2_fall=1004.51n
+.param e_st1n_fall=8.46n e_st1n_rise=509.24n
+.param e_st2n_rise=9.04n e_st2n_fall=508.88n
+.param e_stb_rise=54.54n e_stb_fall=63.62n
+.param e_tv_fall=63.62n e_tv_rise=1013.50n
+.param e_tx_rise=67.51n e_tx_fall=1000.43n
+.param e_bvs_fall=504.67n e_bvs_rise=1013.34n
+.param e_bqv_rise=513.33n e_bqv_fall=1004.57n
+.param e_rsti_fall=501.58n e_rstl_fall=13.58n
 
 * Shunt every node with 1 Tohm. Without it the transient stopped at ff_hot, -40 C, on
 * inner nodes of the VCM cell's replica divider ("timestep too small" on xvcm.e7 at
