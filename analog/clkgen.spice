@@ -50,8 +50,8 @@ xp1nnb p1nx clk3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate load
 
 * Swap the steering make before break in the middle gap
 * The two NOR gates are cross-coupled, so ST1N and ST2N are never high together.
-* ST1N takes the slow node itself, which saves an inverter and cost no time points
-* in the conversion deck.
+* ST1N takes the slow node itself, which saves an inverter. A sharp copy of the delay
+* there cost more time points in the conversion deck.
 xst1pa st1x slow2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
 xst1pb ST1N ST2N st1x VDD sg13_lv_pmos w=1.12u l=0.13u $ as the kit NOR2, two steering gates
 xst1na ST1N slow2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two steering gates
@@ -63,8 +63,9 @@ xst2nb ST2N ST1N VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ as the kit NOR2, two ste
 
 * Latch RUN into EN while P1E is high
 * RUN changes 1.6 ns after a falling CLK edge, and P1E closes the latch two gates after
-* that edge. RSTL is the latch node itself. RSTN low turns off the write's pull-down foot and
-* pulls RSTL high against the keeper, so the integrator sits in reset from power-up.
+* that edge. RSTL is the latch node itself. RSTN low turns off the write's pull-down
+* foot and pulls RSTL high against the keeper, so the integrator sits in reset from
+* power-up.
 * The keeper's NMOS goes straight to VSS. On the foot, the charge deck's first operating
 * point failed at ss MOS with bcs passives, -40 C, a numerical stop that other small
 * changes moved as well.
