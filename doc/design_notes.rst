@@ -510,3 +510,38 @@ Conversion at reltol 1e-3 stopped at tt, 125 C
    commit 539ba5f the conversion at tt, 125 C stopped at 36 us with "timestep too
    small" on a Q8 unit of the core, a numerical stop at a steering swap like those
    that the first cut met. The deck is back at the reltol 1e-4 of every other run.
+
+Strobe 14 ns early in the first cut of the lean generator
+   The first cut fed the settling RC node to two receivers, the strobe's NOR and a
+   long-channel inverter that started the decision wait. Their thresholds differ, so
+   at tt the strobe came 27 ns after P1E instead of 41 ns and the decision wait read
+   17.6 ns instead of 9 ns. One receiver now sees the node, a second inverter
+   sharpens its edge for the strobe gate, and the three stages give 41, 9 and 4 ns at
+   tt (clkgen bench).
+
+Strobe chain that reset as a cascade
+   Each receiver reset the next RC node, so the reset edges spread over 3 to 4 ns
+   after P2 rose, and on 12 us of the conversion deck at ss_cold, -40 C the 20 to 30
+   ns after the falling edge took 108 accepted time points a cycle, against 29 with
+   ideal sources in place of clkgen. P1E falling now sets all three RC nodes high at
+   once, and p1en holds STB low while their receivers settle. Slower output stages
+   (L = 0.5 and 1 um) were tried as well and raised the iterations of that piece
+   from 41573 to about 46500, because each edge spread over more time points, so
+   they were not kept.
+
+Clock foot reaching Q1 before the sampling instants
+   Driven from CLK directly, the P1E and TX gates began to move half a nanosecond
+   before they switched, on the slow foot of the bench's 2 ns CLK edge, and moved Q1
+   by about 0.1 uV where the charge bench samples it: cd_charge_error at ss MOS with
+   bcs passives, 125 C read 0.02168 % against 0.021411 % with the old generator.
+   An inverter pair now buffers CLK for those gates, and the first two gaps are
+   shorter than the third, so the steering swaps about 0.8 ns earlier: 0.021411 %
+   again. With the charge bench's 1 Tohm shunt both generators read 0.0215456 %
+   there.
+
+A generator of ideal sources as a floor
+   With ideal PWL sources in place of clkgen, 6 us of the conversion deck at
+   ss_cold, -40 C took 10564 iterations, against 17598 for the first cut of the lean
+   generator. Even a generator that cost nothing would leave most of the work in the
+   other blocks, so a quarter of the old device evaluations cannot come from the
+   clock generator alone.
