@@ -8,244 +8,225 @@ figures and the two commands that you need first.
 Results
 -------
 
-Every figure below comes from ``spec/values.csv`` and ``report.json`` of `signoff run
-signoff/seatherm.toml`` and ``signoff run signoff/fe_core.toml` in the CI run of
-2026-12-26 (``.ci/run`` in a fresh clone of commit 05b9fd7), and is the worst over the
-three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V
-and 125 C) and over the temperatures that a row names. "Extracted" means that the
-run simulated fe_core from its extracted layout (with ``selft=0``, see below) and every
-other block from its schematic; "schematic" means that the bench has no fe_core in
-it; "layout" means a measurement of a drawn GDS; "model" means the real-number model
-with the parameters that block runs on the extracted front end gave at the same
-corner. After that run only this README, ``doc/datasheet.rst``, ``doc/design_notes.rst``,
-``signoff/pending`` and the two plots drawn from that run's logs changed.
+The table below is signoff's own ``spec/table.md`` of the CI run of commit 539ba5f
+(``.ci/run`` in a fresh clone with ``../shared`` beside it, 2026-12-26), one line a
+row, for both configurations. That run simulated fe_core from its extracted layout
+(with ``selft=0`` and without its tied-off dummies, see below) and every other block
+from its schematic, which signoff calls "met on the schematic". Its conversions ran at
+reltol 1e-3 and two of them stopped, so the four conversion rows come from the same
+decks at reltol 1e-4, as the project now runs them, each a plain ngspice run of the
+deck that signoff wrote (transistors), with the model's counts from the block runs
+of the same corner and temperature (the end of "Simulation time"). Every other row
+is that CI run's.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Result (worst, where)
-     - Source
+     - Worst
+     - Where
      - Status
-   * - trimmed_error: after a one-point trim at 30 C, 16384 cycles, -40 to 125 C
-     - 2.5 C
-     - 0.12 / 0.85 / 0.46 C at tt / ss_cold / ff_hot
-     - model
+   * - Error after one-point trim at 30 C, -40 to 125 C, 16384-cycle conversions (model)
+     - at most 2.5 C
+     - 0.89086 C
+     - ss_cold
+     - met on the schematic
+   * - Error after one-point trim, stretch goal (model)
+     - at most 1.5 C
+     - 0.89086 C
+     - ss_cold
+     - met on the schematic (stretch)
+   * - Trim range below the default code, from DC VBE and dVBE at 30 C (transistors)
+     - at least 8 C
+     - 10.324 C
+     - ss_cold temp=30
+     - met on the schematic
+   * - Trim range above the default code, from DC VBE and dVBE at 30 C (transistors)
+     - at least 8 C
+     - 8.9238 C
+     - ss_cold temp=30
+     - met on the schematic
+   * - Largest step between adjacent trim codes at 30 C (transistors)
+     - at most 0.6 C
+     - 0.46691 C
+     - tt temp=30
+     - met on the schematic
+   * - dVBE ratio spread before trim, fixed-seed mismatch at 27 C (extracted front end)
+     - at most 0.0025
+     - 0.0020417
+     - tt temp=27, sigma/mean of 30 samples
+     - met on the schematic
+   * - Reading error left by a 100 mW source 200 um away, worst angle, on the drawn unit positions
+     - at most 0.05 C
+     - 0.0093772 C
+     - ff_hot
+     - met on the schematic
+   * - Reading shift from DC VBE and dVBE over 1.14 to 1.26 V at 27 C (transistors)
+     - at most 0.3 C
+     - 0.046898 C
+     - ss_cold temp=27
+     - met on the schematic
+   * - Power while converting at 27 C (transistors, controller included)
+     - at most 85 uW
+     - 40.26 uW
+     - tt temp=27 (39.20 uW analog at reltol 1e-4, and the controller's 1.06 uW)
+     - met on the schematic
+   * - Reading error of a 128-cycle conversion at the default trim code, typical corner (transistors)
+     - at most 7 C
+     - 2.4907 C
+     - tt temp=27 (tt at -40, 27, 125 C: 0.726, 2.491, 0.417 C)
+     - met on the schematic, reltol 1e-4 runs
+   * - Reading error of a 128-cycle conversion at the default trim code, every corner (transistors)
+     - at most 13 C
+     - 3.263 C
+     - ss_cold temp=27
+     - met on the schematic, reltol 1e-4 runs
+   * - Bitstream count after 128 cycles, model against the transistor conversion of the same run
+     - at most 1 count
+     - 0 count
+     - all nine points (37, 49, 66 counts at -40, 27, 125 C at every corner but ss_cold at 27 C, 48)
+     - met on the schematic, reltol 1e-4 runs
+   * - Phase margin of the OTA loop in the integrator, worst phase (transistors)
+     - at least 60 deg
+     - 68.812 deg
+     - ff_hot
+     - met on the schematic
+   * - Bias core settling time after a supply ramp (transistors)
+     - at most 20 us
+     - 0.26149 us
+     - ss_cold
+     - met on the schematic
+   * - Failures of the controller's self-checking bench around the model
+     - at most 0 count
+     - 0 count
+     - tt
      - met
-   * - trimmed_error_stretch
-     - 1.5 C
-     - 0.85 C (ss_cold, at 125 C)
-     - model
+   * - Unknown outputs after reset in Icarus
+     - at most 0 count
+     - 0 count
+     - tt
      - met
-   * - model_match: transistor and model counts, 128 cycles, 9 points
-     - 1 count
-     - 0 at every point
-     - model and extracted
+   * - Routing and DRC violations of the controller after the OpenROAD flow
+     - at most 0 count
+     - 0 count
+     - tt
      - met
-   * - conversion_typical: 128-cycle error at tt, -40/27/125 C
-     - 7 C
-     - 0.73 / 2.49 / 0.42 C
-     - extracted
+   * - Worst setup slack of the controller at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - 297.66 ns
+     - tt
      - met
-   * - conversion_corners: 128-cycle error, every corner
-     - 13 C
-     - 3.26 C (ss_cold at 27 C)
-     - extracted
+   * - Worst hold slack of the controller at the slow and fast corners with a 5% derate
+     - at least 0 ns
+     - 0.0492 ns
+     - tt
      - met
-   * - power at tt, 27 C, controller included
-     - 85 uW
-     - 41.1 uW (40.0 analog, 1.06 controller)
-     - extracted, and the routed controller
+   * - Trim steps that run backwards in code order, at 30 C (transistors)
+     - at most 0 count
+     - 0 count
+     - tt temp=30
+     - met on the schematic
+   * - Largest step between adjacent trim codes at 30 C, in each of 10 fixed-seed mismatch samples (transistors)
+     - at most 0.6 C
+     - 0.4921 C
+     - tt temp=30 sample 1
+     - met on the schematic
+   * - Trim steps that run backwards in code order at 30 C, in each of 10 fixed-seed mismatch samples (transistors)
+     - at most 0 count
+     - 0 count
+     - tt temp=30 sample 1
+     - met on the schematic
+   * - dVBE at the lowest and highest trim codes against the default code, -40 and 125 C (transistors)
+     - at most 0.5 %
+     - 0.38854 %
+     - tt
+     - met on the schematic
+   * - Largest difference between the committed trim table and the shifts that the same run's 64 codes predict at 30 C (transistors)
+     - at most 0.05 C
+     - 3.5814e-05 C
+     - tt
+     - met on the schematic
+   * - Time for VBE and dVBE to settle within 0.05 C after a TRIM change to and from the lowest code, the datasheet's wait (transistors)
+     - at most 10 us
+     - 2.564 us
+     - tt
+     - met on the schematic
+   * - Cycles that integrate Cv and Cd against COUNT and N - COUNT (transistors)
+     - at most 0 count
+     - 0 count
+     - all nine points
+     - met on the schematic, reltol 1e-4 runs
+   * - Q1 step that Cd samples against the DC dVBE of the same run (transistors)
+     - at most 0.01 %
+     - 0.0056738 %
+     - ss_cold
+     - met on the schematic
+   * - Change of the Cd and Cv charge per cycle with 2 mV at the OTA's non-inverting input (transistors)
+     - at most 0.05 %
+     - 0.0076357 %
+     - ss_cold
+     - met on the schematic
+   * - Time from an isolating top-plate switch being off to the steering starting to move (transistors)
+     - at least 0 ns
+     - 3.661 ns
+     - ff_hot
+     - met on the schematic
+   * - Shift of the floating integrator output across one comparison (transistors)
+     - at most 30 uV
+     - 5.9 uV
+     - ff_hot
+     - met on the schematic
+   * - Decisions on +1 mV and -1 mV both right (transistors)
+     - at least 1 flag
+     - 1 flag
+     - tt
+     - met on the schematic
+   * - OTA DC gain in the integrator with Y = VCM - 0.2 V, at both ends of the temperature range (transistors)
+     - at least 60 dB
+     - 62.482 dB
+     - ss_cold temp=125
+     - met on the schematic
+   * - OTA DC gain in the integrator with Y = VCM + 0.2 V, at both ends of the temperature range (transistors)
+     - at least 60 dB
+     - 63.397 dB
+     - ss_cold temp=125
+     - met on the schematic
+   * - Change of VCM between the ends of successive half cycles, with the parking output kicked (transistors)
+     - at most 5 uV
+     - 1.7 uV
+     - ff_hot
+     - met on the schematic
+   * - Every phase, steering and top-plate edge in order with no overlap (transistors)
+     - at least 1 flag
+     - 1 flag
+     - tt
+     - met on the schematic
+   * - Controller in d_cosim counts a known bitstream (logic through bridges)
+     - at least 1 flag
+     - 1 flag
+     - tt
      - met
-   * - trim_range_down, trim_range_up at 30 C
-     - 8 C
-     - 10.32 C, 8.92 C (ss_cold)
-     - extracted
+   * - Violations of LU.b and of the wide-line spacing rules in the drawn core (the project's own script)
+     - at most 0 count
+     - 0 count
+     - tt
      - met
-   * - trim_step at 30 C
-     - 0.6 C
-     - 0.467 C (tt)
-     - extracted
-     - met
-   * - supply_sensitivity at 27 C
-     - 0.3 C
-     - 0.047 C (ss_cold)
-     - extracted
-     - met
-   * - dvbe_spread, 30 samples at tt, 27 C
-     - 0.25 %
-     - 0.152 %
-     - extracted
-     - met
-   * - gradient_residue: 100 mW at 200 um, worst angle
-     - 0.05 C
-     - 0.0094 C (ff_hot)
-     - layout and extracted
-     - met
-   * - integrator_phase_margin
-     - 60 deg
-     - 68.8 deg (ff_hot)
-     - schematic
-     - met
-   * - bias_startup
-     - 20 us
-     - 0.26 us (ss_cold)
-     - extracted
-     - met
-   * - logic_bench: failures of the bench around the model
-     - 0
-     - 0
-     - RTL and model
-     - met
-   * - logic_reset: unknown outputs after reset
-     - 0
-     - 0
-     - synthesised netlist
-     - met
-   * - flow_violations, flow_setup_slack, flow_hold_slack
-     - 0, 0 ns, 0 ns
-     - 0, 297.66 ns, 0.049 ns
-     - routed controller
-     - met
-   * - core_dvbe_spread (``signoff/fe_core.toml``), 30 samples at tt, 27 C
-     - 0.25 %
-     - 0.152 %
-     - extracted
-     - met
-   * - core_area (stretch, reported only)
-     - 
-     - 7155 um2
-     - layout
-     - reported
-
-
-The project adds rows of its own for the findings of the design review:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Result (worst, where)
-     - Source
-     - Status
-   * - count_match: Cv cycles against COUNT, 9 conversions
-     - 0
-     - 0
-     - extracted
-     - met
-   * - trim_table_match: committed trim table against the tt run
-     - 0.05 C
-     - 5e-7 C
-     - extracted
-     - met
-   * - trim_settling: VBE and dVBE within 0.05 C after a TRIM change to and from the lowest code
-     - 10 us
-     - 2.56 us (tt)
-     - extracted
-     - met
-   * - trim_monotonic: backward trim steps at 30 C
-     - 0
-     - 0
-     - extracted
-     - met
-   * - trim_step_mismatch: largest trim step, 10 mismatch samples at tt, 30 C
-     - 0.6 C
-     - 0.494 C
-     - extracted
-     - met
-   * - trim_monotonic_mismatch: backward steps, the same 10 samples
-     - 0
-     - 0
-     - extracted
-     - met
-   * - trim_code_dvbe: dVBE at the end codes, -40 and 125 C
-     - 0.5 %
-     - 0.389 % (tt)
-     - extracted
-     - met
-   * - cd_charge_error: sampled Q1 step against DC dVBE
-     - 0.01 %
-     - 0.0059 % (ss_cold)
-     - extracted
-     - met
-   * - offset_charge_shift: charge per cycle with the OTA pair 2 mV apart
-     - 0.05 %
-     - 0.0088 % (ss_cold)
-     - extracted
-     - met
-   * - steering_order: steering after the top plate opens
-     - 0 ns
-     - 4.32 ns (ff_hot)
-     - extracted
-     - met
-   * - comparator_kickback: Y shift across one comparison
-     - 30 uV
-     - 5.9 uV (ff_hot)
-     - schematic
-     - met
-   * - ota_gain_low, ota_gain_high at -40 and 125 C
-     - 60 dB
-     - 62.48 dB, 63.40 dB (ss_cold models at 125 C)
-     - schematic
-     - met
-   * - vcm_quiet: VCM change between half cycles
-     - 5 uV
-     - 1.7 uV (ff_hot)
-     - schematic
-     - met
-   * - clock_order, comparator_decision, controller_cosim
-     - 1
-     - 1
-     - schematic
-     - met
-   * - kit_rules: LU.b and wide-line spacing violations
-     - 0
-     - 0
-     - layout
-     - met
-   * - lub_distance: farthest N+ point from a substrate tie
-     - 20 um
+   * - Largest distance from N+ outside a well to a contacted substrate tie in the drawn core (LU.b)
+     - at most 20 um
      - 2.1 um
-     - layout
+     - tt
      - met
-
-
-The trim code that ``model_error`` takes at 30 C is 32, 26 and 33 at tt, ss_cold and
-ff_hot, from readings 0.02 C low, 1.58 C low and 0.47 C high at the default code.
-Since the transfer is fitted to the model's charge balance at tt rather than to the
-DC values of VBE and dVBE (which read 1.36 C low at tt, 30 C, because Cd moves 0.3
-to 0.6 % less charge than 7/6 of the DC dVBE), a typical part needs no trim, and
-what trim leaves at the other corners grows away from 30 C towards 125 C
-(``doc/design_notes.rst``). Random mismatch adds 0.57 C on average over 10 dies at tt,
-with a mean + 3 sigma of 1.26 C (``make mismatch``, outside CI, ``doc/mismatch.rst``).
-At ss_cold and ff_hot the predicted shifts of that
-corner's codes differ from the tt table by up to 0.10 and 0.07 C, well below a trim
-step, which is why one table serves every part.
-
-Both configurations end in ``SIGNOFF PASS`` in that run. The planted faults fail the
-checks that they aim at: the open start-up injector (``tests/faults/open_startup.patch``)
-gives a start-up of 366 us at one corner, caught by ``bias_startup``; Cd one unit short
-(``tests/faults/short_cd.patch``) gives a trimmed error of 18.9 to 20.3 C, caught by
-``trimmed_error``; the last decision left out of COUNT
-(``tests/faults/count_drops_last.patch``) gives 5 failures of the logic bench; and the
-open ring-unit drain in the layout script fails LVS.
-
-What stays open is in ``signoff/pending``: the conversion's CPU time and CI's time,
-the crossing miss of ``cd_charge_error`` (two attempts), and the two items where this
-project departs from or cannot use signoff's own flow.
-
-At tt the counts are 37, 49 and 66 of 128 at -40, 27 and 125 C, and the power is
-32.8, 41.1 and 55.1 uW with the controller's 1.06 uW. ss_cold counts 48 at 27 C, the
-largest error; the other corners count as tt does. The model counts the same at
-every one of the nine points.
-
-The six crossings of process, passives, supply and temperature that the corners
-leave out (``make crossings``, outside CI) are in ``doc/crossings.rst``: 71 of 72 runs
-meet their rows; ``cd_charge_error`` is missed at ss MOS with bcs passives, 1.14 V and
-125 C (0.0214 %), listed in ``signoff/pending`` as ``crossing_cd_charge_error``. The
-crossings were run before the model and the new benches of this landing.
+   * - dVBE ratio spread of the drawn and extracted front-end core, fixed-seed mismatch at 27 C, before trim
+     - at most 0.0025
+     - 0.0020417
+     - tt temp=27, sigma/mean of 30 samples
+     - met
+   * - Area of the drawn front-end core
+     - no limit um2
+     - 7155.1 um2
+     - the bounding box of fe_core
+     - measured (stretch)
 
 Layout of the front-end core
 ----------------------------
@@ -263,8 +244,9 @@ and does fail LVS.
 signoff writes each extracted npn13G2 back with ``nx`` alone, so the schematic's
 ``selft=0`` would be lost, and self-heating had stopped the conversions at -40 and
 125 C. Both configurations therefore simulate ``build/extracted/fe_core_selft0.spice``:
-signoff's own extraction with ``selft=0`` added on each of the 25 npn13G2 by
-``tools/extracted_selft.py``, whose test shows that nothing else changes. This is a
+signoff's own extraction with ``selft=0`` added on each of the 9 working npn13G2, and
+without the 32 tied-off dummies, by ``tools/extracted_selft.py``, whose test shows
+that nothing else changes. This is a
 deviation from signoff's flow and stands in ``signoff/pending`` as
 ``fe_core_selft_extraction``; no transistor run carries self-heating, which the model
 adds back in ``model_error`` from DC sweeps with and without it.
@@ -371,19 +353,18 @@ A 128-cycle conversion is a transient of 131 us of the whole transistor netlist 
 the controller in d_cosim. Device evaluation takes most of the time: each Newton
 iteration evaluates every PSP device (about 7 us each on one core of this machine,
 more with other runs beside it), and the iterations gather at the clock, strobe and
-decision edges. Three changes cut the work. The clock generator was redesigned from
+decision edges. Two changes cut the work. The clock generator was redesigned from
 174 MOS devices in kit cells to 101 devices of its own with fewer transitions a
-cycle (design notes, "Clock generator that cost half of every iteration"). The
+cycle (design notes, "Clock generator that cost half of every iteration"), and the
 simulated copy of the extracted core leaves out its 32 tied-off dummies, which carry
-nothing. The conversion's transient runs at reltol 1e-3 rather than the 1e-4 of
-every other run (the end of this section). A conversion now evaluates 262 devices
-an iteration (253 MOS and 9 npn13G2) against 367 (342 and 25).
+nothing. A conversion now evaluates 262 devices an iteration (253 MOS and 9
+npn13G2) against 367 (342 and 25).
 
 12 us of the conversion deck at ss_cold, -40 C, one ngspice thread, with ngspice's
 ``rusage all``. The deck is the one that ``signoff sim signoff/seatherm.toml
 conversion --corner ss_cold --at temp=-40`` writes, cut to 12 us. The CPU times
-marked (*) ran beside 6 to 11 other simulations and are not comparable with the
-first row; time points and iterations do not depend on the load.
+marked (*) ran beside 6 to 11 other simulations and do not compare with the first
+row; time points and iterations do not depend on the load.
 
 .. list-table::
    :header-rows: 1
@@ -445,50 +426,141 @@ The whole 128-cycle conversion at ss_cold, -40 C:
      - 244 M
      - 2151
      - 37
-   * - commit 2d54c59 (``signoff sim``, beside 9 to 11 other runs)
+   * - CI run of commit 539ba5f, beside 8 other runs
      - 1e-3
      - 262
      - 62158
      - 320553
      - 84 M
-     - 1142 (*)
+     - 1152 (*)
      - 37
-   * - CI run of commit 539ba5f
-     - 1e-3
+   * - as kept, plain ngspice run of the deck that signoff wrote, nine at once on eight cores
+     - 1e-4
      - 262
-     - CI_SS_POINTS
-     - CI_SS_ITER
-     - CI_SS_EVAL
-     - CI_SS_CPU
-     - CI_SS_COUNT
+     - 137789
+     - 502489
+     - 132 M
+     - about 1750 (*)
+     - 37
 
-The conversion now makes about CI_SS_PCT % of the device evaluations that it made
-before, against the plan's 25 %, and its transistor run, block runs and model take
-CI_SS_TOTAL s of CPU against the plan's 450 s. Both stay in ``signoff/pending`` as
-``conversion_cpu``.
+The conversion as kept makes 54 % of the device evaluations that it made
+before, against the plan's 25 %, and takes about 1750 s of CPU for its transistor
+run and 140 to 200 s for its block runs (CI run of commit 539ba5f) against the
+plan's 450 s in all. Both stay in ``signoff/pending`` as ``conversion_cpu``.
 
-Options alone were tried again on the lean netlist. ``set xtrtol=7`` (ngspice lowers
-trtol to 1 whenever XSPICE devices are present) cut the 12 us piece to 14117
-iterations at reltol 1e-3, and ``xtrtol=3`` to 22941, but both decided the eleventh
-cycle wrong, with Y 120 mV below the threshold, as trtol 7 had let a latch flip in
-the old generator. ``xtrtol=2`` kept every decision and saved 15 %, too little for
-the risk, so trtol stays at 1.
+Options alone were tried again on the lean netlist. reltol 1e-3 in the conversion's
+transient cut the iterations by a further 35 % and moved Y at the end of each phase
+2 by at most 42 uV over ten cycles with every decision kept, and the whole
+conversion at ss_cold, -40 C counted 37 with 320553 iterations, but in the CI run of
+commit 539ba5f the conversions at tt, 125 C and ss_cold, 27 C stopped with "timestep
+too small" on a Q8 unit of the core, so the deck is back at reltol 1e-4.
+``set xtrtol=7`` (ngspice lowers trtol to 1 whenever XSPICE devices are present) cut
+the 12 us piece to 14117 iterations at reltol 1e-3, and ``xtrtol=3`` to 22941, but
+both decided the eleventh cycle wrong, with Y 120 mV below the threshold, as trtol
+7 had let a latch flip in the old generator. ``xtrtol=2`` kept every decision and
+saved 15 %, too little for the risk, so trtol stays at 1.
 
-reltol 1e-3 in the conversion's transient moved Y at the end of each phase 2 by at
-most 42 uV over the first ten cycles of the 12 us piece (0.09 % of a Cd step), and
-kept every decision. It is set in ``bench/conversion.sp`` alone. The charge bench,
-whose ``cd_charge_error`` holds the integrator to 0.01 %, read 0.0059102 % at
-ss_cold at both reltol 1e-4 and 1e-3 and stays at 1e-4 with every other run. The
-whole conversions at reltol 1e-4 against those of the CI run: VERIFY_TEXT
+The nine conversions at reltol 1e-4, each a plain ngspice run of the deck that
+``signoff sim build/rel4.toml conversion`` wrote at each corner and temperature (the
+configuration with the conversion deck at reltol 1e-4, as ``bench/conversion.sp`` is
+now), nine at once on eight cores, with the model's counts from the block runs at the
+same points (the CI run of commit 539ba5f, and ``model_blocks.run_blocks`` with
+``model_run.convert`` on the same header and netlist where that run had stopped):
 
-CI time
--------
+.. list-table::
+   :header-rows: 1
 
-``.ci/run`` in a fresh clone of commit 05b9fd7 took 78 minutes (4673 s) on this 8-core
-machine and 425 minutes of CPU in all (bash's ``times`` at its end: 424 min user and
-1.2 min system). After the signoff runs, ``make check`` prints the time of each bench
-from its run folders (``tools/run_times.py``: the last write of each run's log less
-the write of its deck):
+   * - Point
+     - Count
+     - Model
+     - Error (C)
+     - Y - VCM at the end (mV)
+     - Newton iterations
+     - Time points
+   * - tt, -40 C
+     - 37
+     - 37
+     - 0.726
+     - -5.93
+     - 499113
+     - 139566
+   * - tt, 27 C
+     - 49
+     - 49
+     - 2.491
+     - -87.30
+     - 487730
+     - 137099
+   * - tt, 125 C
+     - 66
+     - 66
+     - 0.417
+     - 16.73
+     - 470055
+     - 133352
+   * - ss_cold, -40 C
+     - 37
+     - 37
+     - 0.726
+     - -35.91
+     - 502489
+     - 137789
+   * - ss_cold, 27 C
+     - 48
+     - 48
+     - 3.263
+     - 40.70
+     - 489651
+     - 135976
+   * - ss_cold, 125 C
+     - 66
+     - 66
+     - 0.417
+     - -41.72
+     - 475248
+     - 132976
+   * - ff_hot, -40 C
+     - 37
+     - 37
+     - 0.726
+     - 1.49
+     - 495358
+     - 140259
+   * - ff_hot, 27 C
+     - 49
+     - 49
+     - 2.491
+     - -69.81
+     - 486573
+     - 138065
+   * - ff_hot, 125 C
+     - 66
+     - 66
+     - 0.417
+     - 27.67
+     - 458439
+     - 130940
+
+Cv cycles equal COUNT and Cd cycles 128 - COUNT in every run. Where the reltol 1e-3
+conversions of the CI run ended, they counted the same, and Y at the end differed by
+0.1 to 0.9 mV (ss_cold at -40 and 125 C, tt at -40 and 27 C).
+
+CI time and budget
+------------------
+
+The last whole CI run, of commit 539ba5f (``.ci/run`` in a fresh clone with
+``../shared`` beside it and an empty HOME), took 58 minutes (3505 s) on this 8-core
+machine and 238 minutes of CPU (bash's ``times`` at its end: 236 min user, 1.7 min
+system), and ended in ``SIGNOFF FAIL``: its conversions ran at reltol 1e-3, the
+conversions at tt, 125 C and ss_cold, 27 C stopped with "timestep too small", and
+the three ff_hot conversions were stopped by hand at 60 to 70 us so that the runs
+at reltol 1e-4 could use the cores. Both its times are therefore low for the
+conversions and high for the rest, which shared the machine with nine other
+simulations for its first ten minutes. Every other row, the three planted faults of
+``signoff/seatherm.toml`` and all of ``signoff/fe_core.toml`` passed. After the
+signoff runs, ``make check`` prints the time of each bench from its run folders
+(``tools/run_times.py``: the last write of each run's log less the write of its
+deck, the wall time of each run with nine runs at once on eight cores):
 
 .. list-table::
    :header-rows: 1
@@ -497,119 +569,93 @@ the write of its deck):
      - Runs
      - Time (s)
      - Longest run (s)
-   * - conversion
-     - 9: three corners at -40, 27 and 125 C, each with its block runs and the model
-     - 20800
-     - 2555
+   * - conversion (reltol 1e-3; two stopped, three stopped by hand)
+     - 9
+     - 12054
+     - 2131
+   * - fault short_cd (model_error on the patched copy)
+     - 3
+     - 2983
+     - 997
    * - model_error
-     - 3: three corners, block runs and 35 model conversions of 16384 cycles
-     - 1216
-     - 420
-   * - fault short_cd
-     - 3: model_error at three corners on the patched copy
-     - 759
-     - 262
-   * - charge
-     - 3: three corners
-     - 556
-     - 193
-   * - trim
-     - 13: three corners at 30 C, and 10 mismatch samples at tt, 30 C
-     - 468
-     - 51
-   * - startup
-     - 3: three corners
-     - 192
-     - 65
+     - 3
+     - 1712
+     - 603
    * - fault open_startup
-     - 3: startup at three corners on the patched copy
-     - 151
-     - 54
+     - 3
+     - 735
+     - 258
+   * - charge
+     - 3
+     - 698
+     - 271
    * - offset
-     - 3: three corners
-     - 124
-     - 44
+     - 3
+     - 278
+     - 149
    * - loop
-     - 9: three corners at their own, -40 and 125 C
-     - 91
-     - 16
+     - 9
+     - 277
+     - 46
+   * - startup
+     - 3
+     - 253
+     - 88
+   * - trim
+     - 13
+     - 141
+     - 15
    * - clkgen
-     - 3: three corners
-     - 76
-     - 28
-   * - trim_settling
-     - 3: three corners
-     - 43
-     - 16
-   * - dvbe (fe_core)
-     - 30 mismatch samples at tt, 27 C
-     - 34
-     - 2
-   * - dvbe (seatherm)
-     - 30 mismatch samples at tt, 27 C
-     - 36
-     - 2
+     - 3
+     - 139
+     - 50
    * - vcm
-     - 3: three corners
+     - 3
+     - 122
+     - 45
+   * - comparator, trim_settling, dvbe (both configurations), gradient, dvbe_codes, supply, logic, flow, kit_rules, ctrl_cosim, faults count_drops_last and open_bank_drain
+     - 80
+     - 283
      - 26
-     - 9
-   * - comparator
-     - 3: three corners
-     - 19
-     - 7
-   * - gradient
-     - 3: three corners
-     - 12
-     - 4
-   * - dvbe_codes
-     - 3: three corners
-     - 7
-     - 3
-   * - supply
-     - 3: three corners
-     - 9
-     - 3
-   * - fault open_bank_drain (fe_core)
-     - 1: the layout rebuilt, judged by LVS
-     - 4
-     - 4
-   * - flow
-     - 1: the routed controller timed and measured again
-     - 2
-     - 2
-   * - logic
-     - 1: the bench around the model and the reset test
-     - 3
-     - 3
-   * - fault count_drops_last
-     - 1: the logic bench on the patched copy
-     - 2
-     - 2
-   * - kit_rules
-     - 1: the drawn GDS
-     - 1
-     - 1
-   * - ctrl_cosim
-     - 1: tt
-     - 0
-     - 0
    * - all
      - 136
-     - 29645 (494 min)
-     - 
+     - 19691 (328 min)
+     -
 
+The conversion bench prints the CPU seconds of its own parts: at ss_cold, -40 C the
+transistor run took 1152 s, the block runs 149 s and the model 0.1 s; at the other
+three points that ended, 1000 to 1230 s, 141 to 199 s and 0.1 s.
 
-Before signoff, ``make flow`` took the controller through the OpenROAD flow (145 s of
-CPU in the tools). The times are wall times: eight conversions ran at once on eight
-cores, each slower than alone, and the ninth ran after them, alone, which alone
-accounts for about 30 minutes of the run. The block runs add about 230 s of CPU to
-each conversion point (the comparator threshold search 170 s, one charge run 40 s).
+The budget below is in CPU minutes on this machine. The conversions are taken at
+reltol 1e-4 from the runs of the end of "Simulation time" (which ran nine at once),
+the rest from the CI run above, and the allowances for the next issues are
+estimates, not runs.
 
-The conversions take most of it. The plan asks for at most 30 minutes on 8 cores
-and about 200 CPU minutes, so that CI also finishes on a 2-core machine within 120
-minutes; neither is met. On 2 cores this CI would take about 4 hours. This stands in
-``signoff/pending`` as ``ci_time``, together with ``conversion_cpu``, which is where the
-time goes.
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU (min)
+   * - nine conversions at reltol 1e-4 with their block runs
+     - 288
+   * - model_error and its fault short_cd, three corners each
+     - 78
+   * - every other bench and fault of both configurations
+     - 50
+   * - unit tests, controller tests, layout, extraction and the controller's flow
+     - 8
+   * - allowance for the fourth review's repairs (30 offset samples of the comparator, the band-edge bench, Y's leakage, two more loop copies)
+     - 15
+   * - allowance for the two-point trim (a second sweep and more model conversions at each corner, and in the short_cd fault)
+     - 8
+   * - allowance for the drawn integrator, OTA and comparator (DRC, LVS, extraction, one row each, larger extracted netlists)
+     - 15
+   * - all
+     - 462
+
+This is over the plan's 200 minutes, so CI would not finish on a 2-core machine
+within its 120 minutes; ``ci_time`` and ``conversion_cpu`` stay in
+``signoff/pending``.
 
 Using it
 --------

@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 from transfer import TransferError, load, reading_of_count  # noqa: E402
 
 CYCLES = 128
-# From the README's simulation time: 2151 s at ss_cold, -40 C, alone on one core, and about
-# 4 minutes more for the model's block runs; the CI run took about as long at every corner
-EXPECTED = "about 40 minutes"
+# From the verification document: about 1750 s for the transistor run at every corner, nine at
+# once on eight cores, and about 3 minutes more for the model's block runs
+EXPECTED = "about 30 minutes"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
