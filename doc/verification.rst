@@ -674,7 +674,7 @@ means that everything that failed is listed in ``signoff/pending``.
    * - Command
      - What it does
    * - ``make demo``
-     - builds the controller and the extracted core and runs the ``conversion`` bench at 27 C (``make demo TEMP=-40`` for another temperature): one 128-cycle transistor-level conversion, printing the simulated time every 10 us, then the model's block runs and its own conversion; it prints COUNT, the model's count and the reading, and states its expected run time, about 40 minutes of CPU at each corner
+     - builds the controller and the extracted core and runs the ``conversion`` bench at 27 C (``make demo TEMP=-40`` for another temperature): one 128-cycle transistor-level conversion, printing the simulated time every 10 us, then the model's block runs and its own conversion; it prints COUNT, the model's count and the reading, and states its expected run time, about 30 minutes of CPU at each corner
    * - ``make check``
      - what CI runs: the unit tests, the controller test in Icarus, the layout and its extraction, the controller's flow, and ``signoff run`` whole on each configuration in ``signoff/``, then the time of each bench and ``signoff/pending``
    * - ``make layout``
