@@ -12,14 +12,15 @@ kit's PyCells, and every bench simulates it from its extracted layout.
 ## Key figures
 
 The figures are the worst over the corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and
--40 C, ff_hot at 1.26 V and 125 C). `doc/verification.rst` gives every row with the run
-that made it.
+-40 C, ff_hot at 1.26 V and 125 C), from the CI run of commit 539ba5f and, for the
+conversion rows, from the nine conversions at reltol 1e-4 that followed it.
+`doc/verification.rst` gives every row with the run that made it.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Temperature range | -40 to 125 C | | |
+| Temperature range | -40 to 125 C | -40 to 125 C | |
 | Error after a one-point trim at 30 C, 16384 cycles, each corner | 2.5 C | 0.10 / 0.89 / 0.46 C at tt / ss_cold / ff_hot | model with block runs on the extracted core |
-| The same with mismatch, mean + 3 sigma of 10 dies at tt | | 1.26 C | `make mismatch`, `doc/mismatch.rst` |
+| The same with mismatch, mean + 3 sigma of 10 dies at tt | | 1.26 C | `make mismatch` on commit 30f78b5, before this clock generator, `doc/mismatch.rst` |
 | Error of a 128-cycle conversion, tt / every corner | 7 C / 13 C | 2.49 C / 3.26 C | transistors |
 | Model against transistors, 128-cycle count, nine points | 1 count | 0 at every point | model and transistors |
 | Power at tt, 27 C, controller included | 85 uW | 40.26 uW (39.20 analog, 1.06 controller) | transistors and the routed controller |
