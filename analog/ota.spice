@@ -57,5 +57,5 @@ XM9 B1 A1 VSS VSS sg13_lv_nmos w=6u l=2u ng=2          $ weak inversion for the 
 XM10 B2 A1 VSS VSS sg13_lv_nmos w=6u l=2u ng=2         $ matched to XM9
 
 * Compensation
-XCC OUT VSS cap_cmim w=24.5u l=24.5u                   $ 0.9 pF keeps 69 degrees at ff_hot with the faster slew
+XCC OUT VSS cap_cmim w=25.8u l=25.8u                   $ 1 pF keeps 62 degrees at ff_hot, where the OTA's own poles set the margin
 .ends ota

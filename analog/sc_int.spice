@@ -22,9 +22,14 @@ XCD7 TD Q1 cap_cmim w=4.47u l=4.47u
 XCV1 TV BV cap_cmim w=4.47u l=4.47u          $ 30 fF unit
 
 * Feedback switches
-XSP1 OUT P1E X VSS sg13_lv_nmos w=0.3u l=0.13u     $ unity gain in phase 1, narrow for little injection on X
-XSP2 OUT P2 Y VSS sg13_lv_nmos w=0.6u l=0.13u      $ its injection on Y offsets that of XSP1 and the top plate switch on X
+XSP1 OUT P1E X VSS sg13_lv_nmos w=2u l=0.13u       $ unity gain in phase 1, wide so that its pole with the load on X sits far above the crossover at ss_cold
+XSPD X P1EN X VSS sg13_lv_nmos w=0.85u l=0.13u    $ takes back from X the channel charge that XSP1 leaves there, a little under half of it with 1 pF on OUT
+XSP2 OUT P2 Y VSS sg13_lv_nmos w=0.6u l=0.13u      $ its injection on Y offsets what XSP1, XSPD and the top plate switch leave on X
 XSRS X RSTI Y VSS sg13_lv_nmos w=0.3u l=0.13u      $ reset only, speed not critical
+
+* Dummy gate, the inverse of P1E
+XIDP P1EN P1E VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ turns XSPD on only after XSP1 is off, so X floats while it fills
+XIDN P1EN P1E VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * Top plate switches
 XSXD TD TXD X VSS sg13_lv_nmos w=0.3u l=0.13u      $ settles 0.2 pF within a few ns with little injection
@@ -44,5 +49,6 @@ XWO OUT VSS cparasitic c=3f                  $ OTA output
 XWD TD VSS cparasitic c=3f                   $ top plate of the delta VBE capacitor
 XWV TV VSS cparasitic c=2f                   $ top plate of the VBE capacitor
 XWB BV VSS cparasitic c=2f                   $ bottom plate of the VBE capacitor
+XWN P1EN VSS cparasitic c=1f                 $ dummy gate, next to XSP1
 
 .ends sc_int

@@ -39,6 +39,7 @@ xcw g vss cparasitic c=5f
 .ends
 xlp1e1 p1e 0 nload
 xlp1e2 p1e 0 nload
+xlp1e3 p1e 0 nload
 xlp21 p2 0 nload
 xlp22 p2 0 nload
 xltxd txd 0 nload

@@ -352,7 +352,7 @@ class Controls(unittest.TestCase):
     def test_edges_of_the_deck(self):
         print("model_blocks: edge times read from the integrator circuit")
         edges, _ = self.events("d")
-        self.assertAlmostEqual(edges["p1e_rise"], 13.43e-9, places=15)
+        self.assertAlmostEqual(edges["p1e_rise"], 13.46e-9, places=15)
         self.assertAlmostEqual(edges["p2_fall"], 1004.51e-9, places=15)
         self.assertLess(edges["tv_fall"], edges["tx_rise"])
         self.assertLess(edges["p1e_fall"], edges["st2n_fall"])

@@ -1,21 +1,21 @@
 * Integrator with its front end, shared by the charge and threshold decks
 
 * Edge times of clkgen after the rising CLK edge of their cycle, at half supply on
-* the cell outputs. They were read from bench/conversion.sp cut to 7 us at tt (27 C,
-* 1.2 V, trtol 1), with the CLK pin of the top as reference: the reset release and four
-* decisions, Cd and Cv twice each. The steering (st1n, st2n), phase (p1e, p2) and strobe
+* the cell outputs. They were read from 7 us of the top level in bench/charge.sp at tt
+* (27 C, 1.2 V, trtol 1), whose sources are those of bench/conversion.sp, with the CLK pin
+* of the top as reference: the reset release and four decisions, Cd and Cv twice each. The steering (st1n, st2n), phase (p1e, p2) and strobe
 * edges repeat every cycle, the selected pair (tx and tv, with bvs and bqv for Cv)
 * follows the decision of its cycle, and RUN releases rsti 1.6 ns after a falling edge.
-.param e_p1e_rise=13.43n e_p1e_fall=500.48n
+.param e_p1e_rise=13.46n e_p1e_fall=500.49n
 .param e_p2_rise=513.28n e_p2_fall=1004.51n
 .param e_st1n_fall=8.46n e_st1n_rise=509.24n
 .param e_st2n_rise=9.04n e_st2n_fall=508.88n
-.param e_stb_rise=54.54n e_stb_fall=63.62n
-.param e_tv_fall=63.62n e_tv_rise=1013.50n
-.param e_tx_rise=67.51n e_tx_fall=1000.43n
+.param e_stb_rise=54.56n e_stb_fall=63.64n
+.param e_tv_fall=63.64n e_tv_rise=1013.50n
+.param e_tx_rise=67.54n e_tx_fall=1000.43n
 .param e_bvs_fall=504.67n e_bvs_rise=1013.34n
 .param e_bqv_rise=513.33n e_bqv_fall=1004.57n
-.param e_rsti_fall=501.58n e_rstl_fall=13.58n
+.param e_rsti_fall=501.58n e_rstl_fall=13.61n
 
 * Shunt every node with 1 Tohm. Without it the transient stopped at ff_hot, -40 C, on
 * inner nodes of the VCM cell's replica divider ("timestep too small" on xvcm.e7 at
