@@ -23,11 +23,18 @@ DEFAULT_CODE = 32
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 FIGURES = ("count", "cv_cycles", "cd_cycles", "count_mismatch", "reading_c", "abs_error_c", "power_uw", "y_end_mv")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# Largest steps of the reruns after a transient stopped with timestep too small
+RETRY_STEPS = ("10n", "5n")
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$", re.M)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                      r"no such command|could not find a valid modelname", re.I)
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class TimestepError(BenchError):
     pass
 
 
@@ -76,22 +83,44 @@ def simulate(folder, deck):
     log = Path(folder) / "conversion.log"
     print(f"conversion: simulating {deck}", flush=True)
     with open(log, "w") as output:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            output.write(line)
-            if line.startswith("progress:"):
-                print(f"conversion: {line.strip()}", flush=True)
-        process.wait()
+        with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True) as process:
+            for line in process.stdout:
+                output.write(line)
+                if line.startswith("progress:"):
+                    print(f"conversion: {line.strip()}", flush=True)
     text = log.read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    stops = [line for line in failures if "timestep too small" in line.lower()]
+    if stops:
+        raise TimestepError(f"ngspice: {stops[0]} (see {log})")
+    if failures:
+        raise BenchError(f"ngspice: {failures[0]} (see {log})")
     if process.returncode != 0:
         raise BenchError(f"ngspice exited with {process.returncode}, see {log}")
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"ngspice: {line.strip()} (see {log})")
     found = figures_of(text, FIGURES, str(log))
     found.update(work_of(text, str(log)))
     return found
+
+
+def simulate_with_retries(folder, deck, steps=RETRY_STEPS):
+    """simulate, and after each stop with timestep too small once more with the next of steps as largest step."""
+    log = Path(folder) / "conversion.log"
+    for attempt in range(len(steps) + 1):
+        if attempt:
+            step = steps[attempt - 1]
+            text, found = TRAN.subn(rf"\g<1>{step}", deck.read_text())
+            if found != 1:
+                raise BenchError(f"{deck}: {found} tran lines, expected one")
+            log.rename(log.with_name(f"conversion.stopped_{attempt}.log"))
+            deck.write_text(text)
+            print(f"conversion: the transient stopped with timestep too small; once more with steps of {step} at most",
+                  flush=True)
+        try:
+            return simulate(folder, deck)
+        except TimestepError:
+            if attempt == len(steps):
+                raise
 
 
 def work_of(text, source):
@@ -133,7 +162,7 @@ def main(argv=None):
         # transistors, as the plain deck did
         cpu = [model_blocks.children_cpu()]
         deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], arguments.deck)
-        transistors = simulate(folder, deck)
+        transistors = simulate_with_retries(folder, deck)
         cpu.append(model_blocks.children_cpu())
 
         # block runs at this corner and temperature, then the model from the same start

@@ -449,7 +449,7 @@ the project's own where marked (p).
      - us
      - extracted
      - CI
-   * - OTA loop phase margin, worst of phase 1, phase 2 with Cd and with Cv
+   * - OTA loop phase margin, worst of the five loop configurations
      - -40, 27 and 125 C
      - 71.2
      - 76.2
@@ -630,7 +630,11 @@ which Cd loads, settling to 1e-4 of a step within a half cycle at the lowest cod
 ss_cold, where Iu is about 0.17 uA. With six units of Cint, Y steps by about 0.1 V
 about VCMP and stays within VCM +- 0.2 V, where the OTA holds 60 dB. The switches on
 X and Y are NMOS, because a p+ diffusion on those nodes would leak 56 to 81 pA per um
-at 125 C, and Cv's bottom plate has a PMOS beside its NMOS to pass Q8 at ss_cold.
+at 125 C, and Cv's bottom plate has a PMOS beside its NMOS to pass Q8 at ss_cold. The
+unity-gain switch is 2 um wide, so that its on-resistance with the load on X leaves no
+pole near the loop's crossover at ss_cold. A 0.85 um dummy switch on X, driven by an
+inverter of P1E inside sc_int, takes back the channel charge that it leaves on X as it
+opens.
 
 .. figure:: conversion_start.png
 
@@ -644,8 +648,11 @@ The OTA is a single-ended folded cascode with NMOS inputs (8 um by 2 um, 4 uA ea
 an 8 uA tail) and 0.75 uA in each output branch. Every stacked device works in weak
 inversion, and rppd resistors set the cascode headroom. Its DC gain stays at 62.5 dB
 or more at Y = VCM +- 0.2 V at every corner from -40 to 125 C, and 60 dB costs about
-0.15 C after trim. A 0.9 pF cap_cmim on the output keeps the phase margin at 68.8 deg
-or more in all three loop configurations.
+0.15 C after trim. A 1 pF cap_cmim on the output keeps the phase margin at 62.6 deg
+or more in all five loop configurations (phase 1 with both plates parked, with Cd and
+with Cv joined to X, phase 2 with Cd and with Cv) from -40 to 125 C at every corner. The
+loop bench breaks the loop at the OTA's inverting input and combines a voltage and a
+current injection there into the loop gain by Middlebrook's method.
 
 VCM reference
 ~~~~~~~~~~~~~

@@ -16,7 +16,8 @@ Output-branch current moving by a factor of two over corners
 Phase margin of 32 to 56 degrees
    Mirror and cascode gates of about 0.5 pF each put a doublet near the unity-gain
    frequency. Smaller mirror and cascode devices and a larger tail ratio moved it
-   away. The loop bench reports 74 to 92 degrees over the three corners.
+   away. The loop bench then read 74 to 92 degrees over the three corners, through
+   arithmetic that was wrong (see the phase margin of 40 degrees below).
 
 False unity-gain crossing near 100 MHz in the loop bench
    A single voltage injection read the capacitive feedforward path as loop gain.
@@ -545,3 +546,47 @@ A generator of ideal sources as a floor
    generator. Even a generator that cost nothing would leave most of the work in the
    other blocks, so a quarter of the old device evaluations cannot come from the
    clock generator alone.
+
+Phase margin of 40 degrees hidden by the loop bench's arithmetic
+   The loop bench combined its voltage and current injections as
+   d = 2(i_v v_c - v_v i_c) + v_v + i_c and T = 1/d - 1, which is not the loop gain
+   for the way its sources sit. On an ideal two-pole loop whose loop gain crosses
+   unity at 8.42 MHz with 54.1 degrees, it read 76.1 degrees. With Middlebrook's
+   T = (Tv Ti - 1)/(Tv + Ti + 2) the integrator had 39.98 degrees at ss_cold (phase 1
+   with Cv joined to X, where the bench had read 86.5) and 58.52 and 58.31 degrees
+   at tt and ff_hot. ``bench/loop.py`` now combines the injections that the deck
+   writes, with known-answer tests on a Thevenin loop in closed form and on the
+   ideal loop through ngspice, and phase 1 is measured with Cd and with Cv joined to
+   X as well as with both plates parked. The cause in the circuit was the
+   unity-gain switch XSP1, 0.3 um wide. Its on-resistance at ss, 1.14 V, -40 C with
+   the load on X put a pole near the 5 to 9 MHz crossover. At 2 um the margin at
+   ss_cold rose to 65 degrees, but ff_hot stayed near 61, where the OTA's own poles
+   set it, so the output capacitor grew from 0.9 to 1 pF: 67.07, 66.94 and 62.60
+   degrees at tt, ss_cold and ff_hot, and 62.07 to 68.19 degrees at the six
+   crossings (``make crossings``).
+
+Charge kick from the wide unity-gain switch
+   A 2 um XSP1 leaves about seven times the channel charge of the old one on X. A
+   2.4 um XSP2 on Y held the charge per cycle near its old value (-0.63 against
+   -0.59 mV a cycle on Y at tt, integrator bench), but X was still kicked at the
+   start of phase 2, the kick reached Q1 through Cd, and cd_charge_error read
+   0.0149 % at ss_cold against its limit of 0.01 % (0.0163 % with XSP1 alone
+   widened, 0.0111 % with 1 um). A dummy switch on X now takes the charge back as
+   XSP1 opens: XSPD, 0.85 um, on the inverse of P1E from an inverter inside sc_int,
+   so that it fills only once X floats. XSP2 stays 0.6 um, and cd_charge_error
+   reads 0.0080 % at ss_cold. A dummy of half XSP1's width (1 um) took back too
+   much, -1.98 mV a cycle on Y at tt against -0.53 mV with 0.85 um, because with
+   1 pF on OUT less than half of XSP1's channel goes to X.
+
+
+Conversion at tt, 125 C stopped on Q1
+   With the new integrator the 128-cycle conversion at tt, 125 C stopped at 69.04 us
+   with timestep too small on the npn13G2 Q1 of the core (CI run of commit b543a9d),
+   at the same instant on every run. maxord=2 and chgtol=1e-16 stopped there too.
+   With a largest step of 10 or 5 ns instead of 20 ns the transient ran past it, and
+   the whole run at 10 ns counted 66, as the model does, with 484561 iterations and
+   139388 time points, about as many as the other conversions take at 20 ns. The
+   conversion bench now reruns a transient that stopped with timestep too small,
+   first with a largest step of 10 ns and then of 5 ns, keeps each stopped log as
+   ``conversion.stopped_N.log`` and counts the CPU of every run, as the block runs of
+   the model already rerun a threshold search with 1 ns steps.

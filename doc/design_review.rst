@@ -366,3 +366,10 @@ and its CI log.
        there: ``cd_charge_error`` at ss MOS with bcs passives and 125 C
        (``crossing_cd_charge_error`` in ``signoff/pending``).
      - yes
+   * - L5
+     - The loop bench's arithmetic hid a phase margin of 40 deg at ss_cold, set by
+       the unity-gain switch's on-resistance.
+     - serious
+     - Middlebrook's combination; 2 um switch, dummy on X, 1 pF.
+     - ``loop`` bench, ``tests/test_loop.py``.
+     - yes

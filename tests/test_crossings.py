@@ -57,6 +57,15 @@ class Parse(unittest.TestCase):
         self.assertEqual(figures["vcm"], "0.5")
         self.assertNotIn("sweep", figures)
 
+    def test_post_script_figures(self):
+        print("crossings: a bench's post script prints figures beside its deck")
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "run.log").write_text("ota_out_v = 0.53452\n")
+            self.assertEqual(crossings.log_figures(crossings.printed_log(folder)), {"ota_out_v": "0.53452"})
+            (Path(folder) / "post.log").write_text("pm_p1_deg = 62.6\nphase_margin_deg = 62.6\n")
+            figures = crossings.log_figures(crossings.printed_log(folder))
+            self.assertEqual(figures, {"ota_out_v": "0.53452", "pm_p1_deg": "62.6", "phase_margin_deg": "62.6"})
+
     def test_rows(self):
         print("crossings: reading the row verdicts")
         rows = crossings.parse_rows(LOOP)

@@ -151,12 +151,15 @@ def run(bench, corner, own_temp):
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "sim.log").write_text(text)
     folders = sorted(p.name for p in (ROOT / out / "spec" / bench).glob("*") if p.is_dir())
-    logs = {}
-    for folder in folders:
-        log = ROOT / out / "spec" / bench / folder / "run.log"
-        logs[folder] = log.read_text(errors="replace") if log.exists() else ""
+    logs = {folder: printed_log(ROOT / out / "spec" / bench / folder) for folder in folders}
     return {"bench": bench, "corner": corner["name"], "code": process.returncode, "text": text,
             "folders": folders, "logs": logs, "cpu": cpu}
+
+
+def printed_log(folder):
+    """What a run printed: its deck's log, then that of the bench's post script where it has one."""
+    logs = [Path(folder) / name for name in ("run.log", "post.log")]
+    return "".join(log.read_text(errors="replace") for log in logs if log.exists())
 
 
 def cpu_of(result):
