@@ -277,11 +277,13 @@ The source column tells what was simulated. *Extracted* means fe_core from its
 extracted layout (signoff's extraction with the npn13G2 self-heating network turned
 off, as in the schematic) and every other block from its schematic. *Schematic*
 means a bench without fe_core. *Layout* means a measurement of the drawn GDS. The
-run column is *CI* for the CI run of commit 05b9fd7 on 2026-12-26, which ran
+run column is *CI* for the CI run of commit 7cdcb85 on 2026-12-26, which ran
 ``signoff run`` on ``signoff/seatherm.toml`` and ``signoff/fe_core.toml``. Its figures
 are in each configuration's ``report.json`` and ``spec/values.csv``, and the
-per-corner values of the conversion and loop benches in their run logs. Limits are the specification's, or
-the project's own where marked (p).
+per-corner values of the conversion bench in its run logs. *Sim* is ``signoff sim
+signoff/seatherm.toml loop --corner C --at temp=-40,27,125`` on commit b543a9d, whose
+circuit the CI run shares, because CI runs the loop bench at 27 C only at tt. Limits
+are the specification's, or the project's own where marked (p).
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +318,9 @@ the project's own where marked (p).
      - CI
    * - Power while converting, analog blocks (the controller's share is below)
      - -40 / 27 / 125 C
-     - 31.8 / 40.0 / 54.1
-     - 26.1 / 33.1 / 43.7
-     - 38.9 / 48.6 / 68.5
+     - 31.2 / 39.2 / 52.8
+     - 25.8 / 32.6 / 43.1
+     - 37.8 / 47.2 / 66.2
      - at most 85 (tt, 27 C)
      - uW
      - extracted
@@ -334,9 +336,9 @@ the project's own where marked (p).
      - CI
    * - Error after one-point trim at 30 C, 16384-cycle conversions
      - -40 to 125 C, every 5 C
-     - 0.12
+     - 0.29
      - 0.85
-     - 0.46
+     - 0.63
      - at most 2.5 (1.5 stretch)
      - C
      - model
@@ -388,7 +390,7 @@ the project's own where marked (p).
      - CI
    * - Largest trim step, 10 mismatch samples
      - 30 C
-     - 0.494
+     - 0.492
      -
      -
      - at most 0.6 (p)
@@ -415,7 +417,7 @@ the project's own where marked (p).
      - CI
    * - dVBE ratio spread before trim, sigma/mean of 30 mismatch samples
      - 27 C
-     - 0.152
+     - 0.204
      -
      -
      - at most 0.25
@@ -451,18 +453,18 @@ the project's own where marked (p).
      - CI
    * - OTA loop phase margin, worst of the five loop configurations
      - -40, 27 and 125 C
-     - 71.2
-     - 76.2
-     - 68.8
+     - 65.0
+     - 66.9
+     - 62.6
      - at least 60
      - deg
      - schematic
-     - CI
+     - sim
    * - OTA DC gain at Y = VCM - 0.2 V and VCM + 0.2 V
      - -40 and 125 C
      - 63.4
      - 62.5
-     - 64.2
+     - 64.1
      - at least 60 (p)
      - dB
      - schematic
@@ -486,16 +488,15 @@ the project's own where marked (p).
      - layout
      - CI
 
-The error after trim is smallest at tt, whose block runs the transfer was fitted
-to, and grows towards 125 C at the other corners, where the trim corrects a
-corner's offset with a PTAT step of VBE. It stays within the stretch figure of
-1.5 C at every corner.
+At tt the error after trim is largest at -40 C (0.29 C). At ss_cold and ff_hot it
+grows towards 125 C (0.85 and 0.63 C), because the trim corrects a corner's offset
+with a PTAT step of VBE. It stays within the stretch figure of 1.5 C at every corner.
 
 Mismatch adds a random term that the trim does not remove. ``make mismatch`` ran
 10 dies at tt, each with one draw of the kit's mismatch models carried to every block
 run of that die, through the same trim and sweep (``doc/mismatch.rst``, run on
-commit 30f78b5 on 2026-12-26). The error after trim had a mean of 0.57 C and a
-standard deviation of 0.23 C, so mean + 3 sigma is 1.26 C. Ten samples fix sigma
+commit 7cdcb85 on 2026-12-26). The error after trim had a mean of 0.34 C and a
+standard deviation of 0.23 C, so mean + 3 sigma is 1.02 C. Ten samples fix sigma
 only to about a quarter, so take the figure as an estimate.
 
 .. figure:: trimmed_error.png
@@ -506,7 +507,7 @@ only to about a quarter, so take the figure as an estimate.
 The 128-cycle error is mostly quantisation, since one count is 5.5 to 6 C. Every
 corner counts alike except ss_cold at 27 C, which counts one fewer. The
 specification's phase margin row is judged at each corner's own temperature, where
-it reads 74.3, 86.5 and 68.8 deg. The front-end core passed DRC with no violation
+it reads 67.1, 66.9 and 62.6 deg. The front-end core passed DRC with no violation
 in the kit's KLayout deck (density and antenna rules are not run on a lone cell) and
 LVS with 50 devices and 7 ports matched.
 
@@ -638,9 +639,9 @@ opens.
 
 .. figure:: conversion_start.png
 
-   The first cycles of a transistor-level conversion at tt and 27 C: the conversion
-   deck cut to 12 us, saving these nodes, from ``signoff sim`` at tt with the
-   extracted core, run once when this datasheet was written. START rises at 1.7 us
+   The first cycles of a transistor-level conversion at tt and 27 C: the deck that
+   ``signoff sim`` wrote for the conversion bench at tt with the extracted core, set
+   to 27 C, cut to 12 us and saving these nodes, run on commit 7cdcb85. START rises at 1.7 us
    and is sampled at 2.5 us. The bits on top are the decisions that the controller
    counts at each falling CLK edge.
 

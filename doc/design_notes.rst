@@ -320,8 +320,9 @@ Conversion still about seven times the planned CPU time
    edges alone take about 3000 a cycle; and each iteration evaluates all of about
    380 PSP devices, of which clkgen has 168. Reaching the target needs both far
    fewer devices in the conversion (a smaller clock generator, the trim DAC's idle
-   branches) and fewer iterations an edge; conversion_cpu and ci_time stay in
-   signoff/pending until then.
+   branches) and fewer iterations an edge; conversion_cpu stays in
+   signoff/pending until then (ci_time left it with the CI run of commit 7cdcb85,
+   26 minutes and 164 CPU minutes on this session's 8-core machine).
 
 Charge steps fitted at the strobe missed their line by 21 mV
    The first charge runs for the model sampled Y at each comparator strobe. The

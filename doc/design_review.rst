@@ -277,8 +277,9 @@ Third review
      - serious
      - The 300 s of a conversion point includes its block runs; the model fault
        aims at ``trimmed_error``; the README keeps a CPU table of every bench.
-     - The README's CPU table, taken from the CI log, and the CI time on 8
-       cores. The target is not met (``conversion_cpu`` and ``ci_time`` in
+     - The CPU table of ``doc/verification.rst``, taken from the CI log, and the
+       CI time on 8 cores, 26 minutes and 164 CPU minutes in the run of commit
+       7cdcb85. The conversion's own target is not met (``conversion_cpu`` in
        ``signoff/pending``).
      - partly
    * - T3

@@ -8,16 +8,13 @@ figures and the two commands that you need first.
 Results
 -------
 
-The table below is signoff's own ``spec/table.md`` of the CI run of commit 539ba5f
+The table below is signoff's own ``spec/table.md`` of the CI run of commit 7cdcb85
 (``.ci/run`` in a fresh clone with ``../shared`` beside it, 2026-12-26), one line a
-row, for both configurations. That run simulated fe_core from its extracted layout
-(with ``selft=0`` and without its tied-off dummies, see below) and every other block
-from its schematic, which signoff calls "met on the schematic". Its conversions ran at
-reltol 1e-3 and two of them stopped, so the four conversion rows come from the same
-decks at reltol 1e-4, as the project now runs them, each a plain ngspice run of the
-deck that signoff wrote (transistors), with the model's counts from the block runs
-of the same corner and temperature (the end of "Simulation time"). Every other row
-is that CI run's.
+row, for both configurations, which both ended in SIGNOFF PASS. That run simulated
+fe_core from its extracted layout (with ``selft=0`` and without its tied-off dummies,
+see below) and every other block from its schematic, which signoff calls "met on the
+schematic". Its conversion at tt, 125 C stopped once with timestep too small and ran
+again with steps of 10 ns at most (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -29,12 +26,12 @@ is that CI run's.
      - Status
    * - Error after one-point trim at 30 C, -40 to 125 C, 16384-cycle conversions (model)
      - at most 2.5 C
-     - 0.89086 C
+     - 0.8487 C
      - ss_cold
      - met on the schematic
    * - Error after one-point trim, stretch goal (model)
      - at most 1.5 C
-     - 0.89086 C
+     - 0.8487 C
      - ss_cold
      - met on the schematic (stretch)
    * - Trim range below the default code, from DC VBE and dVBE at 30 C (transistors)
@@ -69,27 +66,27 @@ is that CI run's.
      - met on the schematic
    * - Power while converting at 27 C (transistors, controller included)
      - at most 85 uW
-     - 40.26 uW
-     - tt temp=27 (39.20 uW analog at reltol 1e-4, and the controller's 1.06 uW)
+     - 40.267 uW
+     - tt temp=27
      - met on the schematic
    * - Reading error of a 128-cycle conversion at the default trim code, typical corner (transistors)
      - at most 7 C
      - 2.4907 C
-     - tt temp=27 (tt at -40, 27, 125 C: 0.726, 2.491, 0.417 C)
-     - met on the schematic, reltol 1e-4 runs
+     - tt temp=27
+     - met on the schematic
    * - Reading error of a 128-cycle conversion at the default trim code, every corner (transistors)
      - at most 13 C
      - 3.263 C
      - ss_cold temp=27
-     - met on the schematic, reltol 1e-4 runs
+     - met on the schematic
    * - Bitstream count after 128 cycles, model against the transistor conversion of the same run
      - at most 1 count
      - 0 count
-     - all nine points (37, 49, 66 counts at -40, 27, 125 C at every corner but ss_cold at 27 C, 48)
-     - met on the schematic, reltol 1e-4 runs
+     - tt temp=-40
+     - met on the schematic
    * - Phase margin of the OTA loop in the integrator, worst phase (transistors)
      - at least 60 deg
-     - 68.812 deg
+     - 62.604 deg
      - ff_hot
      - met on the schematic
    * - Bias core settling time after a supply ramp (transistors)
@@ -155,21 +152,21 @@ is that CI run's.
    * - Cycles that integrate Cv and Cd against COUNT and N - COUNT (transistors)
      - at most 0 count
      - 0 count
-     - all nine points
-     - met on the schematic, reltol 1e-4 runs
+     - tt temp=-40
+     - met on the schematic
    * - Q1 step that Cd samples against the DC dVBE of the same run (transistors)
      - at most 0.01 %
-     - 0.0056738 %
+     - 0.0080378 %
      - ss_cold
      - met on the schematic
    * - Change of the Cd and Cv charge per cycle with 2 mV at the OTA's non-inverting input (transistors)
      - at most 0.05 %
-     - 0.0076357 %
+     - 0.01818 %
      - ss_cold
      - met on the schematic
    * - Time from an isolating top-plate switch being off to the steering starting to move (transistors)
      - at least 0 ns
-     - 3.661 ns
+     - 3.66 ns
      - ff_hot
      - met on the schematic
    * - Shift of the floating integrator output across one comparison (transistors)
@@ -184,17 +181,17 @@ is that CI run's.
      - met on the schematic
    * - OTA DC gain in the integrator with Y = VCM - 0.2 V, at both ends of the temperature range (transistors)
      - at least 60 dB
-     - 62.482 dB
+     - 62.476 dB
      - ss_cold temp=125
      - met on the schematic
    * - OTA DC gain in the integrator with Y = VCM + 0.2 V, at both ends of the temperature range (transistors)
      - at least 60 dB
-     - 63.397 dB
+     - 63.39 dB
      - ss_cold temp=125
      - met on the schematic
    * - Change of VCM between the ends of successive half cycles, with the parking output kicked (transistors)
      - at most 5 uV
-     - 1.7 uV
+     - 1.6 uV
      - ff_hot
      - met on the schematic
    * - Every phase, steering and top-plate edge in order with no overlap (transistors)
@@ -351,14 +348,14 @@ Simulation time
 
 A 128-cycle conversion is a transient of 131 us of the whole transistor netlist with
 the controller in d_cosim. Device evaluation takes most of the time: each Newton
-iteration evaluates every PSP device (about 7 us each on one core of this machine,
-more with other runs beside it), and the iterations gather at the clock, strobe and
+iteration evaluates every PSP device (about 5 us each on one core in the CI run of
+commit 7cdcb85, with nine runs on eight cores), and the iterations gather at the clock, strobe and
 decision edges. Two changes cut the work. The clock generator was redesigned from
 174 MOS devices in kit cells to 101 devices of its own with fewer transitions a
 cycle (design notes, "Clock generator that cost half of every iteration"), and the
 simulated copy of the extracted core leaves out its 32 tied-off dummies, which carry
-nothing. A conversion now evaluates 262 devices an iteration (253 MOS and 9
-npn13G2) against 367 (342 and 25).
+nothing. A conversion now evaluates 265 devices an iteration (256 MOS and 9
+npn13G2, with the integrator's dummy switch and its inverter) against 367 (342 and 25).
 
 12 us of the conversion deck at ss_cold, -40 C, one ngspice thread, with ngspice's
 ``rusage all``. The deck is the one that ``signoff sim signoff/seatherm.toml
@@ -434,19 +431,21 @@ The whole 128-cycle conversion at ss_cold, -40 C:
      - 84 M
      - 1152 (*)
      - 37
-   * - as kept, plain ngspice run of the deck that signoff wrote, nine at once on eight cores
+   * - CI run of commit 7cdcb85, nine at once on eight cores
      - 1e-4
-     - 262
-     - 137789
-     - 502489
-     - 132 M
-     - about 1750 (*)
+     - 265
+     - 139962
+     - 509228
+     - 135 M
+     - 676 (*)
      - 37
 
-The conversion as kept makes 54 % of the device evaluations that it made
-before, against the plan's 25 %, and takes about 1750 s of CPU for its transistor
-run and 140 to 200 s for its block runs (CI run of commit 539ba5f) against the
-plan's 450 s in all. Both stay in ``signoff/pending`` as ``conversion_cpu``.
+The conversion as kept makes 55 % of the device evaluations that it made
+before, against the plan's 25 %, and in the CI run of commit 7cdcb85 it took 676 s
+of CPU for its transistor run and 141 s for its block runs against the plan's 450 s
+in all. Both stay in ``signoff/pending`` as ``conversion_cpu``. CPU seconds follow
+the machine: before the integrator change, the same point took about 1750 s with
+502489 iterations on the machine of an earlier session.
 
 Options alone were tried again on the lean netlist. reltol 1e-3 in the conversion's
 transient cut the iterations by a further 35 % and moved Y at the end of each phase
@@ -460,12 +459,11 @@ both decided the eleventh cycle wrong, with Y 120 mV below the threshold, as trt
 7 had let a latch flip in the old generator. ``xtrtol=2`` kept every decision and
 saved 15 %, too little for the risk, so trtol stays at 1.
 
-The nine conversions at reltol 1e-4, each a plain ngspice run of the deck that
-``signoff sim build/rel4.toml conversion`` wrote at each corner and temperature (the
-configuration with the conversion deck at reltol 1e-4, as ``bench/conversion.sp`` is
-now), nine at once on eight cores, with the model's counts from the block runs at the
-same points (the CI run of commit 539ba5f, and ``model_blocks.run_blocks`` with
-``model_run.convert`` on the same header and netlist where that run had stopped):
+The nine conversions of the CI run of commit 7cdcb85, nine at once on eight cores,
+each with the model's count from the block runs at the same corner and temperature.
+The CPU column gives the transistor run and the block runs. At tt, 125 C the
+transistor run stopped at 69.04 us with timestep too small and ran again with steps
+of 10 ns at most, and its CPU holds both runs:
 
 .. list-table::
    :header-rows: 1
@@ -477,90 +475,93 @@ same points (the CI run of commit 539ba5f, and ``model_blocks.run_blocks`` with
      - Y - VCM at the end (mV)
      - Newton iterations
      - Time points
+     - CPU (s)
    * - tt, -40 C
      - 37
      - 37
      - 0.726
-     - -5.93
-     - 499113
-     - 139566
+     - -5.27
+     - 504567
+     - 141327
+     - 657 + 116
    * - tt, 27 C
      - 49
      - 49
      - 2.491
-     - -87.30
-     - 487730
-     - 137099
+     - -88.85
+     - 494760
+     - 138694
+     - 644 + 119
    * - tt, 125 C
      - 66
      - 66
      - 0.417
-     - 16.73
-     - 470055
-     - 133352
+     - 10.51
+     - 484561
+     - 139388
+     - 967 + 118
    * - ss_cold, -40 C
      - 37
      - 37
      - 0.726
-     - -35.91
-     - 502489
-     - 137789
+     - -37.60
+     - 509228
+     - 139962
+     - 676 + 141
    * - ss_cold, 27 C
      - 48
      - 48
      - 3.263
-     - 40.70
-     - 489651
-     - 135976
+     - 39.67
+     - 496739
+     - 138307
+     - 643 + 138
    * - ss_cold, 125 C
      - 66
      - 66
      - 0.417
-     - -41.72
-     - 475248
-     - 132976
+     - -42.89
+     - 482394
+     - 135427
+     - 633 + 116
    * - ff_hot, -40 C
      - 37
      - 37
      - 0.726
-     - 1.49
-     - 495358
-     - 140259
+     - -4.31
+     - 502949
+     - 142374
+     - 664 + 130
    * - ff_hot, 27 C
      - 49
      - 49
      - 2.491
-     - -69.81
-     - 486573
-     - 138065
+     - -80.28
+     - 494734
+     - 139448
+     - 650 + 125
    * - ff_hot, 125 C
      - 66
      - 66
      - 0.417
-     - 27.67
-     - 458439
-     - 130940
+     - 8.78
+     - 462932
+     - 132084
+     - 607 + 108
 
-Cv cycles equal COUNT and Cd cycles 128 - COUNT in every run. Where the reltol 1e-3
-conversions of the CI run ended, they counted the same, and Y at the end differed by
-0.1 to 0.9 mV (ss_cold at -40 and 125 C, tt at -40 and 27 C).
+Cv cycles equal COUNT and Cd cycles 128 - COUNT in every run.
 
 CI time and budget
 ------------------
 
-The last whole CI run, of commit 539ba5f (``.ci/run`` in a fresh clone with
-``../shared`` beside it and an empty HOME), took 58 minutes (3505 s) on this 8-core
-machine and 238 minutes of CPU (bash's ``times`` at its end: 236 min user, 1.7 min
-system), and ended in ``SIGNOFF FAIL``: its conversions ran at reltol 1e-3, the
-conversions at tt, 125 C and ss_cold, 27 C stopped with "timestep too small", and
-the three ff_hot conversions were stopped by hand at 60 to 70 us so that the runs
-at reltol 1e-4 could use the cores. Both its times are therefore low for the
-conversions and high for the rest, which shared the machine with nine other
-simulations for its first ten minutes. Every other row, the three planted faults of
-``signoff/seatherm.toml`` and all of ``signoff/fe_core.toml`` passed. After the
-signoff runs, ``make check`` prints the time of each bench from its run folders
-(``tools/run_times.py``: the last write of each run's log less the write of its
-deck, the wall time of each run with nine runs at once on eight cores):
+The last whole CI run, of commit 7cdcb85 (``.ci/run`` in a fresh clone with
+``../shared`` beside it and an empty HOME), took 26 minutes (1572 s) on this session's
+8-core machine and 164 minutes of CPU (bash's ``times`` at its end: 163.4 min user,
+0.9 min system), and ended in ``SIGNOFF PASS`` for both configurations, with the three
+planted faults of ``signoff/seatherm.toml`` and the one of ``signoff/fe_core.toml``
+caught. After the signoff runs, ``make check`` prints the time of each bench from its
+run folders (``tools/run_times.py``: the last write of each run's log less the write of
+its deck, the wall time of each run with nine runs at once on eight cores):
 
 .. list-table::
    :header-rows: 1
@@ -569,93 +570,54 @@ deck, the wall time of each run with nine runs at once on eight cores):
      - Runs
      - Time (s)
      - Longest run (s)
-   * - conversion (reltol 1e-3; two stopped, three stopped by hand)
+   * - conversion (tt, 125 C ran twice)
      - 9
-     - 12054
-     - 2131
-   * - fault short_cd (model_error on the patched copy)
-     - 3
-     - 2983
-     - 997
+     - 8233
+     - 1239
    * - model_error
      - 3
-     - 1712
-     - 603
-   * - fault open_startup
+     - 683
+     - 238
+   * - fault short_cd (model_error on the patched copy)
      - 3
-     - 735
-     - 258
+     - 543
+     - 184
    * - charge
      - 3
-     - 698
-     - 271
-   * - offset
-     - 3
-     - 278
-     - 149
+     - 184
+     - 69
    * - loop
      - 9
-     - 277
-     - 46
+     - 112
+     - 29
+   * - fault open_startup
+     - 3
+     - 93
+     - 32
    * - startup
      - 3
-     - 253
      - 88
-   * - trim
-     - 13
-     - 141
-     - 15
-   * - clkgen
+     - 30
+   * - offset
      - 3
-     - 139
-     - 50
-   * - vcm
-     - 3
-     - 122
-     - 45
-   * - comparator, trim_settling, dvbe (both configurations), gradient, dvbe_codes, supply, logic, flow, kit_rules, ctrl_cosim, faults count_drops_last and open_bank_drain
-     - 80
-     - 283
-     - 26
+     - 83
+     - 30
+   * - trim, vcm, trim_settling, clkgen, dvbe, comparator, gradient, supply, dvbe_codes, logic, fault count_drops_last, flow, kit_rules, ctrl_cosim, and dvbe and fault open_bank_drain of ``signoff/fe_core.toml``
+     - 100
+     - 216
+     - 10
    * - all
      - 136
-     - 19691 (328 min)
+     - 10236 (171 min)
      -
 
-The conversion bench prints the CPU seconds of its own parts: at ss_cold, -40 C the
-transistor run took 1152 s, the block runs 149 s and the model 0.1 s; at the other
-three points that ended, 1000 to 1230 s, 141 to 199 s and 0.1 s.
-
-The budget below is in CPU minutes on this machine. The conversions are taken at
-reltol 1e-4 from the runs of the end of "Simulation time" (which ran nine at once),
-the rest from the CI run above, and the allowances for the next issues are
-estimates, not runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - CPU (min)
-   * - nine conversions at reltol 1e-4 with their block runs
-     - 288
-   * - model_error and its fault short_cd, three corners each
-     - 78
-   * - every other bench and fault of both configurations
-     - 50
-   * - unit tests, controller tests, layout, extraction and the controller's flow
-     - 8
-   * - allowance for the fourth review's repairs (30 offset samples of the comparator, the band-edge bench, Y's leakage, two more loop copies)
-     - 15
-   * - allowance for the two-point trim (a second sweep and more model conversions at each corner, and in the short_cd fault)
-     - 8
-   * - allowance for the drawn integrator, OTA and comparator (DRC, LVS, extraction, one row each, larger extracted netlists)
-     - 15
-   * - all
-     - 462
-
-This is over the plan's 200 minutes, so CI would not finish on a 2-core machine
-within its 120 minutes; ``ci_time`` and ``conversion_cpu`` stay in
-``signoff/pending``.
+The nine conversions start first and take about 13 minutes each, so the machine runs
+nine simulations at once for most of the run. With 164 minutes of CPU, a 2-core machine
+would take about 85 minutes (an estimate from the CPU time), within CI's 120. The same CI on the machine of an earlier
+session, with the conversions before the integrator change, took 58 minutes and 238
+minutes of CPU (commit 539ba5f, conversions at reltol 1e-3, two of them stopped), so
+these figures follow the machine. The conversion itself still costs more than the plan
+allows (``conversion_cpu`` in ``signoff/pending``).
 
 Using it
 --------

@@ -16,9 +16,10 @@ sys.path.insert(0, str(ROOT / "tools"))
 from transfer import TransferError, load, reading_of_count  # noqa: E402
 
 CYCLES = 128
-# From the verification document: about 1750 s for the transistor run at every corner, nine at
-# once on eight cores, and about 3 minutes more for the model's block runs
-EXPECTED = "about 30 minutes"
+# From the CI run of commit 7cdcb85: 607 to 676 s for the transistor run (967 s where it
+# stopped once and ran again), nine at once on eight cores, and about 2 minutes more for the
+# model's block runs
+EXPECTED = "about 13 minutes"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -12,18 +12,17 @@ kit's PyCells, and every bench simulates it from its extracted layout.
 ## Key figures
 
 The figures are the worst over the corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and
--40 C, ff_hot at 1.26 V and 125 C), from the CI run of commit 539ba5f and, for the
-conversion rows, from the nine conversions at reltol 1e-4 that followed it.
+-40 C, ff_hot at 1.26 V and 125 C), from the CI run of commit 7cdcb85.
 `doc/verification.rst` gives every row with the run that made it.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
 | Temperature range | -40 to 125 C | -40 to 125 C | |
-| Error after a one-point trim at 30 C, 16384 cycles, each corner | 2.5 C | 0.10 / 0.89 / 0.46 C at tt / ss_cold / ff_hot | model with block runs on the extracted core |
-| The same with mismatch, mean + 3 sigma of 10 dies at tt | | 1.26 C | `make mismatch` on commit 30f78b5, before this clock generator, `doc/mismatch.rst` |
+| Error after a one-point trim at 30 C, 16384 cycles, each corner | 2.5 C | 0.29 / 0.85 / 0.63 C at tt / ss_cold / ff_hot | model with block runs on the extracted core |
+| The same with mismatch, mean + 3 sigma of 10 dies at tt | | 1.02 C | `make mismatch` on commit 7cdcb85, `doc/mismatch.rst` |
 | Error of a 128-cycle conversion, tt / every corner | 7 C / 13 C | 2.49 C / 3.26 C | transistors |
 | Model against transistors, 128-cycle count, nine points | 1 count | 0 at every point | model and transistors |
-| Power at tt, 27 C, controller included | 85 uW | 40.26 uW (39.20 analog, 1.06 controller) | transistors and the routed controller |
+| Power at tt, 27 C, controller included | 85 uW | 40.27 uW (39.21 analog, 1.06 controller) | transistors and the routed controller |
 | Supply sensitivity, 1.14 to 1.26 V | 0.3 C | 0.047 C | transistors |
 | Trim range down / up at 30 C, largest step | 8 C each, 0.6 C | 10.32 / 8.92 C, 0.467 C | transistors |
 | dVBE spread, 30 mismatch samples | 0.25 % | 0.204 % | transistors |
@@ -84,8 +83,8 @@ that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the controller and the extracted core and runs the `conversion` bench at 27 C (`make demo TEMP=-40` for another temperature): one 128-cycle transistor conversion that prints the simulated time every 10 us, then the model's block runs and its own conversion; it prints COUNT, the model's count and the reading, in about 30 minutes of CPU at tt (the conversion at tt, 27 C took about 29 minutes of CPU with nine at once on eight cores, doc/verification.rst) |
-| `make check` | what CI runs: the unit tests, the controller test in Icarus and Verilator, the layout and its extraction, the controller's flow, and `signoff run` whole on each configuration in `signoff/`, then the time of each bench and `signoff/pending`; about 60 minutes on 8 cores |
+| `make demo` | builds the controller and the extracted core and runs the `conversion` bench at 27 C (`make demo TEMP=-40` for another temperature): one 128-cycle transistor conversion that prints the simulated time every 10 us, then the model's block runs and its own conversion; it prints COUNT, the model's count and the reading, in about 13 minutes of CPU at tt (the conversion at tt, 27 C took 763 s of CPU with nine at once on eight cores in the CI run of commit 7cdcb85) |
+| `make check` | what CI runs: the unit tests, the controller test in Icarus and Verilator, the layout and its extraction, the controller's flow, and `signoff run` whole on each configuration in `signoff/`, then the time of each bench and `signoff/pending`; 26 minutes on 8 cores and 164 minutes of CPU in the CI run of commit 7cdcb85 |
 
 `.ci/run` installs what it needs from Debian's packages and PyPI, checks the tools that
 come with the machine, calls `make check`, and prints its CPU time at the end. The other
