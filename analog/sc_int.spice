@@ -29,7 +29,7 @@ XSRS X RSTI Y VSS sg13_lv_nmos w=0.3u l=0.13u      $ reset only, speed not criti
 
 * Dummy gate, the inverse of P1E
 XIDP P1EN P1E VDD VDD sg13_lv_pmos w=0.3u l=0.13u    $ turns XSPD on only after XSP1 is off, so X floats while it fills
-XIDN P1EN P1E VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XIDN P1EN P1E VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum width, its only load is XSPD's gate
 
 * Top plate switches
 XSXD TD TXD X VSS sg13_lv_nmos w=0.3u l=0.13u      $ settles 0.2 pF within a few ns with little injection

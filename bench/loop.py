@@ -82,23 +82,29 @@ def unwrapped_phases(gains):
 
 
 def crossover(frequencies, gains, start=CROSSING_FROM_HZ):
-    """First unity-gain crossing above start, and the unwrapped phase there."""
+    """The unity-gain crossing above start with the least margin, and the unwrapped phase there.
+
+    Every crossing counts, so a peak that takes the loop gain back above one past the first
+    crossover is judged too.
+    """
     if abs(gains[0]) <= 1:
         raise LoopError("loop gain is below one at the lowest frequency")
     if abs(math.degrees(cmath.phase(gains[0]))) >= 90:
         raise LoopError("loop is not negative feedback at the lowest frequency")
     phases = unwrapped_phases(gains)
     magnitudes = [math.log10(abs(gain)) for gain in gains]
+    crossings = []
     for index in range(len(gains) - 1):
         if frequencies[index + 1] < start:
             continue
-        if magnitudes[index] >= 0 > magnitudes[index + 1]:
+        if (magnitudes[index] >= 0) != (magnitudes[index + 1] >= 0):
             share = magnitudes[index] / (magnitudes[index] - magnitudes[index + 1])
             low, high = math.log10(frequencies[index]), math.log10(frequencies[index + 1])
             frequency = 10 ** (low + share * (high - low))
-            phase = phases[index] + share * (phases[index + 1] - phases[index])
-            return frequency, phase
-    raise LoopError(f"no unity-gain crossing above {start:g} Hz")
+            crossings.append((frequency, phases[index] + share * (phases[index + 1] - phases[index])))
+    if not crossings:
+        raise LoopError(f"no unity-gain crossing above {start:g} Hz")
+    return min(crossings, key=lambda crossing: crossing[1])
 
 
 def copy_gains(vectors, copy):

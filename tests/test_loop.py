@@ -85,6 +85,18 @@ class CrossoverTest(unittest.TestCase):
         self.assertAlmostEqual(abs(exact), 1, places=2)
         self.assertAlmostEqual(phase, math.degrees(cmath.phase(exact)) - 360, places=1)
 
+    def test_worst_of_several_crossings(self):
+        """A resonance at 5 MHz lifts the gain past one again, and its crossings set the margin."""
+        def gain(f):
+            return 1e4 / (1 + 1j * f / 10) / (1 + 1j * f / (100 * 5e6) - (f / 5e6) ** 2)
+        frequencies, gains = self.grid(gain)
+        frequency, phase = loop.crossover(frequencies, gains)
+        self.assertGreater(frequency, 4e6)
+        self.assertLess(frequency, 6e6)
+        self.assertLess(180 + phase, 45)
+        first = [f for f, g in zip(frequencies, gains) if abs(g) < 1][0]
+        self.assertLess(first, 2e5)
+
     def test_positive_feedback(self):
         with self.assertRaises(loop.LoopError):
             loop.crossover(*self.grid(lambda f: -1000 / (1 + 1j * f / 1e3)))

@@ -2,10 +2,11 @@
 
 * Edge times of clkgen after the rising CLK edge of their cycle, at half supply on
 * the cell outputs. They were read from 7 us of the top level in bench/charge.sp at tt
-* (27 C, 1.2 V, trtol 1), whose sources are those of bench/conversion.sp, with the CLK pin
-* of the top as reference: the reset release and four decisions, Cd and Cv twice each. The steering (st1n, st2n), phase (p1e, p2) and strobe
-* edges repeat every cycle, the selected pair (tx and tv, with bvs and bqv for Cv)
-* follows the decision of its cycle, and RUN releases rsti 1.6 ns after a falling edge.
+* (27 C, 1.2 V, trtol 1), whose sources are those of bench/conversion.sp, with the CLK
+* pin of the top as reference: the reset release and four decisions, Cd and Cv twice
+* each. The steering (st1n, st2n), phase (p1e, p2) and strobe edges repeat every cycle,
+* the selected pair (tx and tv, with bvs and bqv for Cv) follows the decision of its
+* cycle, and RUN releases rsti 1.6 ns after a falling edge.
 .param e_p1e_rise=13.46n e_p1e_fall=500.49n
 .param e_p2_rise=513.28n e_p2_fall=1004.51n
 .param e_st1n_fall=8.46n e_st1n_rise=509.24n
