@@ -557,7 +557,8 @@ Phase margin of 40 degrees hidden by the loop bench's arithmetic
    with Cv joined to X, where the bench had read 86.5) and 58.52 and 58.31 degrees
    at tt and ff_hot. ``bench/loop.py`` now combines the injections that the deck
    writes, with known-answer tests on a Thevenin loop in closed form and on the
-   ideal loop through ngspice, and phase 1 is measured with Cd and with Cv joined to
+   ideal loop through ngspice, judges every unity-gain crossing above 1 kHz rather
+   than the first falling one, and phase 1 is measured with Cd and with Cv joined to
    X as well as with both plates parked. The cause in the circuit was the
    unity-gain switch XSP1, 0.3 um wide. Its on-resistance at ss, 1.14 V, -40 C with
    the load on X put a pole near the 5 to 9 MHz crossover. At 2 um the margin at
